@@ -1,0 +1,42 @@
+dogtap accuracy bench
+* Pin error at codes 16, 512 and 1008, code held at the decode inputs
+
+.include spice/dogtap_core.spice
+.include spice/tree_even.spice
+.include spice/buffer.spice
+
+.param code=16
+.func codeat(i) {code}
+
+.include benches/common/supplies.inc
+.include benches/common/code.inc
+
+* device, feedback at the pin
+XDUT d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 refh refl out out vdda vddd 0 0 dogtap_core
+
+* pin load
+RSERIES out load 100
+RLOAD load 0 10k
+CLOAD load 0 50p
+
+.control
+* error against the line through the reference pins
+alterparam code = 16
+reset
+op
+let error = (v(out) - v(refl) - 16 * (v(refh) - v(refl)) / 1024) * 1000
+echo "error_16_mv = $&error"
+
+alterparam code = 512
+reset
+op
+let error = (v(out) - v(refl) - 512 * (v(refh) - v(refl)) / 1024) * 1000
+echo "error_512_mv = $&error"
+
+alterparam code = 1008
+reset
+op
+let error = (v(out) - v(refl) - 1008 * (v(refh) - v(refl)) / 1024) * 1000
+echo "error_1008_mv = $&error"
+.endc
+.end

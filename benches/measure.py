@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+"""Settling, DNL, noise and phase-margin figures from the bench runs"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _finite(values, what):
+    for value in values:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{what}: value {value!r} is not a finite number")
+
+
+def settle_time(time, value, t_edge, t_end, band, final_window):
+    """Time from t_edge until value stays within band of its final value.
+
+    The final value is the mean over the last final_window seconds before t_end.
+    """
+    if len(time) != len(value) or len(time) < 10:
+        raise MeasureError("settle: too few or unequal samples")
+    _finite(time, "settle time axis")
+    _finite(value, "settle waveform")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError("settle: time axis does not increase")
+    if not time[0] <= t_edge < t_end - final_window <= time[-1] + 1e-15:
+        raise MeasureError("settle: edge or window outside the waveform")
+
+    # final value from the end of the window
+    window = [v for t, v in zip(time, value) if t_end - final_window <= t <= t_end]
+    if len(window) < 3:
+        raise MeasureError("settle: final window holds too few samples")
+    final = sum(window) / len(window)
+    if max(window) - min(window) > band:
+        raise MeasureError("settle: still moving at the end of the window")
+
+    # last sample outside the band
+    last_out = None
+    for index, (t, v) in enumerate(zip(time, value)):
+        if t_edge <= t <= t_end and abs(v - final) > band:
+            last_out = index
+    if last_out is None:
+        return 0.0, final
+    if last_out + 1 >= len(time):
+        raise MeasureError("settle: waveform ends outside the band")
+
+    # interpolate the band crossing after it
+    t0, v0 = time[last_out], value[last_out]
+    t1, v1 = time[last_out + 1], value[last_out + 1]
+    edge = final + math.copysign(band, v0 - final)
+    crossing = t0 + (t1 - t0) * (edge - v0) / (v1 - v0) if v1 != v0 else t1
+    return crossing - t_edge, final
+
+
+def dnl(levels, lsb):
+    """Step-by-step DNL of consecutive codes.
+
+    levels maps code to output voltage; lsb is the ideal step. Returns the
+    largest |DNL| and the smallest step, both in LSB.
+    """
+    if not levels:
+        raise MeasureError("dnl: no levels")
+    _finite(list(levels.values()) + [lsb], "dnl")
+    if lsb <= 0:
+        raise MeasureError("dnl: ideal LSB is not positive")
+    codes = sorted(levels)
+    worst = 0.0
+    smallest = math.inf
+    runs = 0
+    for low, high in zip(codes, codes[1:]):
+        if high != low + 1:
+            continue
+        step = (levels[high] - levels[low]) / lsb
+        worst = max(worst, abs(step - 1.0))
+        smallest = min(smallest, step)
+        runs += 1
+    if runs == 0:
+        raise MeasureError("dnl: no two consecutive codes")
+    return worst, smallest
+
+
+def read_log(path):
+    """Level lines ('level CODE VOLTS') and reference lines ('refs VREFH VREFL')."""
+    text = Path(path).read_text()
+    levels = {}
+    refs = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("level", "refs"):
+            continue
+        try:
+            numbers = [float(word) for word in words[1:]]
+        except ValueError as error:
+            raise MeasureError(f"unreadable line: {line!r}") from error
+        if len(numbers) != 2:
+            raise MeasureError(f"unreadable line: {line!r}")
+        if words[0] == "level":
+            code = int(numbers[0])
+            if code in levels:
+                raise MeasureError(f"code {code} measured twice")
+            levels[code] = numbers[1]
+        else:
+            refs.append(tuple(numbers))
+    return levels, refs
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file (x, y pairs per vector)."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        try:
+            numbers = [float(word) for word in line.split()]
+        except ValueError as error:
+            raise MeasureError(f"unreadable line in {path}: {line!r}") from error
+        if len(numbers) != 2 * columns:
+            raise MeasureError(f"{path}: expected {2 * columns} numbers, got {len(numbers)}")
+        rows.append(numbers)
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    time = [row[0] for row in rows]
+    return time, [[row[2 * k + 1] for row in rows] for k in range(columns)]
+
+
+def flicker_parts(path):
+    """Resistor body flicker generators of an ngspice noise summary.
+
+    Returns how many there are and how many are negative or not a number.
+    ngspice prints a density, the root of the power, so a negative power
+    shows as nan.
+    """
+    found = 0
+    negative = 0
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, number = line.rpartition("=")
+        if not equals or not name.strip():
+            raise MeasureError(f"unreadable line in {path}: {line!r}")
+        try:
+            value = float(number)
+        except ValueError as error:
+            raise MeasureError(f"unreadable line in {path}: {line!r}") from error
+        if "_body 1/f noise" not in name:
+            continue
+        found += 1
+        if not math.isfinite(value) or value < 0:
+            negative += 1
+    return found, negative
+
+
+def main_dnl(folder):
+    levels, refs = read_log(folder / "run.log")
+    if not refs:
+        raise MeasureError("no reference voltages in the log")
+
+    # ideal LSB from the reference pins, one per operating point
+    lsb = sum(high - low for high, low in refs) / len(refs) / 1024
+    worst, smallest = dnl(levels, lsb)
+    print(f"measured {len(levels)} codes, ideal LSB {lsb * 1e3:.4f} mV")
+    print(f"dnl_max_lsb = {worst:.4f}")
+    print(f"step_min_lsb = {smallest:.4f}")
+
+
+def main_settle(folder):
+    params = {}
+    for line in (folder / "run.log").read_text().splitlines():
+        match = re.match(r"\s*settle_(\w+)\s+([-+0-9.eE]+)\s*$", line)
+        if match:
+            params[match.group(1)] = float(match.group(2))
+    for key in ("rise_edge", "fall_edge", "end", "band", "window"):
+        if key not in params:
+            raise MeasureError(f"settle parameter {key} missing from the log")
+    time, (load,) = read_table(folder / "settle.txt", 1)
+    rise, high = settle_time(time, load, params["rise_edge"], params["fall_edge"],
+                             params["band"], params["window"])
+    fall, low = settle_time(time, load, params["fall_edge"], params["end"],
+                            params["band"], params["window"])
+    print(f"final levels at the load {low:.5f} V and {high:.5f} V")
+    print(f"rise_us = {rise * 1e6:.4f}")
+    print(f"fall_us = {fall * 1e6:.4f}")
+
+
+def main_noise(folder):
+    found, negative = flicker_parts(folder / "noise_parts.txt")
+    print(f"rppd_flicker_generators = {found}")
+    print(f"rppd_flicker_negative = {negative}")
+
+
+def phase_margins(path, codes, loads, main_codes):
+    """Least phase margin per load over the main codes and over all codes.
+
+    The log holds lines 'margin CODE LOAD_PF UNITY_HZ DC_GAIN_DB MARGIN_DEG'.
+    """
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0] != "margin":
+            continue
+        try:
+            code, load = int(words[1]), int(words[2])
+            unity, gain, margin = (float(word) for word in words[3:6])
+        except (ValueError, IndexError) as error:
+            raise MeasureError(f"unreadable line: {line!r}") from error
+        if len(words) != 6:
+            raise MeasureError(f"unreadable line: {line!r}")
+        _finite([unity, gain, margin], f"margin at code {code}, {load} pF")
+        if unity <= 0 or gain <= 0:
+            raise MeasureError(f"no unity-gain crossing at code {code}, {load} pF")
+        if (code, load) in found:
+            raise MeasureError(f"code {code} at {load} pF measured twice")
+        found[(code, load)] = margin
+    missing = [(code, load) for code in codes for load in loads if (code, load) not in found]
+    if missing:
+        raise MeasureError(f"no margin for {missing}")
+    result = {}
+    for load in loads:
+        result[load] = (min(found[(code, load)] for code in main_codes),
+                        min(found[(code, load)] for code in codes))
+    return result
+
+
+def main_stability(folder):
+    main_codes = [16, 512, 1008]
+    codes = main_codes + [144, 272, 350, 400, 640, 768, 896]
+    result = phase_margins(folder / "run.log", codes, [10, 100], main_codes)
+    for load, (main, sweep) in result.items():
+        print(f"pm_{load}p_deg = {main:.2f}")
+        print(f"pm_sweep_{load}p_deg = {sweep:.2f}")
+
+
+MODES = {"stability": main_stability, "dnl": main_dnl, "settle": main_settle, "noise": main_noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        print("usage: measure.py dnl|settle|noise|stability   (reads $SIGNOFF_DIR or the current folder)")
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        MODES[argv[1]](folder)
+    except (MeasureError, OSError) as error:
+        print(f"measure.py {argv[1]}: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

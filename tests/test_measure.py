@@ -1,0 +1,244 @@
+"""Tests of the bench measurements"""
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+LSB = 2.5 / 1024
+
+
+def exponential(t_edge, start, final, tau, t_end=8e-6, points=4000, ringing=0.0):
+    time = [t_end * k / points for k in range(points + 1)]
+    value = []
+    for t in time:
+        if t < t_edge:
+            value.append(start)
+        else:
+            decay = math.exp(-(t - t_edge) / tau)
+            value.append(final + (start - final) * decay * math.cos(ringing * (t - t_edge)))
+    return time, value
+
+
+def run_cli(kind, case_files):
+    folder = Path(tempfile.mkdtemp())
+    try:
+        for target, source in case_files.items():
+            shutil.copy(CASES / source, folder / target)
+        env = dict(os.environ, SIGNOFF_DIR=str(folder))
+        result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), kind],
+                                capture_output=True, text=True, env=env)
+        return result.returncode, result.stdout
+    finally:
+        shutil.rmtree(folder)
+
+
+class DnlTest(unittest.TestCase):
+
+    def test_known_staircase(self):
+        print("dnl: staircase with known steps")
+        levels, refs = measure.read_log(CASES / "dnl_known.log")
+        worst, smallest = measure.dnl(levels, (refs[0][0] - refs[0][1]) / 1024)
+        self.assertAlmostEqual(worst, 0.25, places=5)
+        self.assertAlmostEqual(smallest, 0.75, places=5)
+
+    def test_ideal_staircase_and_doubled_lsb(self):
+        print("dnl: ideal staircase, and the same read with twice the LSB")
+        levels = {code: 0.25 + code * LSB for code in range(511, 517)}
+        worst, smallest = measure.dnl(levels, LSB)
+        self.assertAlmostEqual(worst, 0.0, places=9)
+        self.assertAlmostEqual(smallest, 1.0, places=9)
+        worst, smallest = measure.dnl(levels, 2 * LSB)
+        self.assertAlmostEqual(worst, 0.5, places=9)
+        self.assertAlmostEqual(smallest, 0.5, places=9)
+
+    def test_swapped_interval_fails(self):
+        print("dnl: an interval interpolated in the wrong order")
+        levels, refs = measure.read_log(CASES / "dnl_swapped.log")
+        worst, smallest = measure.dnl(levels, (refs[0][0] - refs[0][1]) / 1024)
+        self.assertAlmostEqual(smallest, -1.0, places=5)
+        self.assertAlmostEqual(worst, 2.0, places=5)
+
+    def test_worst_in_both_orders(self):
+        print("dnl: the worst step found in either order")
+        for steps in ([1.4, 0.5], [0.5, 1.4]):
+            levels = {19: 0.0, 20: steps[0] * LSB, 21: (steps[0] + steps[1]) * LSB}
+            worst, smallest = measure.dnl(levels, LSB)
+            self.assertAlmostEqual(worst, 0.5, places=9)
+            self.assertAlmostEqual(smallest, 0.5, places=9)
+
+    def test_separate_ranges_are_not_joined(self):
+        print("dnl: codes 24 and 511 are not a step")
+        levels = {23: 0.0, 24: LSB, 511: 1.0, 512: 1.0 + LSB}
+        worst, _ = measure.dnl(levels, LSB)
+        self.assertAlmostEqual(worst, 0.0, places=9)
+
+    def test_bad_inputs_fail(self):
+        print("dnl: garbled, missing and non-numeric inputs")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_log(CASES / "dnl_garbled.log")
+        with self.assertRaises(measure.MeasureError):
+            measure.dnl({}, LSB)
+        with self.assertRaises(measure.MeasureError):
+            measure.dnl({19: 0.0, 20: float("nan")}, LSB)
+        with self.assertRaises(measure.MeasureError):
+            measure.dnl({19: 0.0, 21: LSB}, LSB)
+        with self.assertRaises(measure.MeasureError):
+            measure.dnl({19: 0.0, 20: LSB}, 0.0)
+
+    def test_command_line(self):
+        print("dnl: command line on a good, a garbled and an incomplete log")
+        code, out = run_cli("dnl", {"run.log": "dnl_known.log"})
+        self.assertEqual(code, 0, out)
+        self.assertIn("dnl_max_lsb = 0.2500", out)
+        self.assertIn("step_min_lsb = 0.7500", out)
+        code, out = run_cli("dnl", {"run.log": "dnl_garbled.log"})
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("dnl_max_lsb =", out)
+        code, out = run_cli("dnl", {"run.log": "dnl_norefs.log"})
+        self.assertNotEqual(code, 0)
+        code, out = run_cli("dnl", {})
+        self.assertNotEqual(code, 0)
+
+
+class SettleTest(unittest.TestCase):
+    band = 1.22e-3
+
+    def test_exponential_rise_and_fall(self):
+        print("settle: single-pole rise and fall against tau ln(V/band)")
+        tau = 0.2e-6
+        expected = tau * math.log(2.5 / self.band)
+        for start, final in ((0.25, 2.75), (2.75, 0.25)):
+            time, value = exponential(1e-6, start, final, tau)
+            settle, level = measure.settle_time(time, value, 1e-6, 8e-6, self.band, 0.5e-6)
+            self.assertAlmostEqual(level, final, places=6)
+            self.assertAlmostEqual(settle, expected, delta=0.01e-6)
+
+    def test_twice_the_time_constant(self):
+        print("settle: twice the time constant gives twice the time")
+        results = []
+        for tau in (0.2e-6, 0.4e-6):
+            time, value = exponential(1e-6, 0.25, 2.75, tau)
+            results.append(measure.settle_time(time, value, 1e-6, 8e-6, self.band, 0.5e-6)[0])
+        self.assertAlmostEqual(results[1] / results[0], 2.0, delta=0.02)
+
+    def test_ringing_both_sides(self):
+        print("settle: ringing around the final value, against a dense search")
+        for start, final in ((0.25, 2.75), (2.75, 0.25)):
+            time, value = exponential(1e-6, start, final, 0.3e-6, ringing=2 * math.pi * 2e6)
+            settle, _ = measure.settle_time(time, value, 1e-6, 8e-6, self.band, 0.5e-6)
+            outside = [t for t, v in zip(time, value) if abs(v - final) > self.band]
+            self.assertAlmostEqual(settle, outside[-1] - 1e-6, delta=2 * (time[1] - time[0]))
+
+    def test_edge_matters(self):
+        print("settle: the time counts from the given edge")
+        time, value = exponential(1e-6, 0.25, 2.75, 0.2e-6)
+        early, _ = measure.settle_time(time, value, 0.5e-6, 8e-6, self.band, 0.5e-6)
+        late, _ = measure.settle_time(time, value, 1e-6, 8e-6, self.band, 0.5e-6)
+        self.assertAlmostEqual(early - late, 0.5e-6, delta=0.01e-6)
+
+    def test_bad_waveforms_fail(self):
+        print("settle: garbled, short, unsettled and misplaced waveforms")
+        time, value = exponential(1e-6, 0.25, 2.75, 0.2e-6)
+        broken = list(value)
+        broken[100] = float("nan")
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(time, broken, 1e-6, 8e-6, self.band, 0.5e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(time[:5], value[:5], 1e-6, 8e-6, self.band, 0.5e-6)
+        reversed_time = list(time)
+        reversed_time[10], reversed_time[11] = reversed_time[11], reversed_time[10]
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(reversed_time, value, 1e-6, 8e-6, self.band, 0.5e-6)
+        slow_time, slow_value = exponential(1e-6, 0.25, 2.75, 3e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(slow_time, slow_value, 1e-6, 8e-6, self.band, 0.5e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(time, value, 9e-6, 12e-6, self.band, 0.5e-6)
+
+    def test_command_line_garbled(self):
+        print("settle: command line on a garbled waveform file")
+        code, out = run_cli("settle", {"run.log": "settle_params.log", "settle.txt": "settle_garbled.txt"})
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("rise_us =", out)
+        code, out = run_cli("settle", {"settle.txt": "settle_garbled.txt"})
+        self.assertNotEqual(code, 0)
+
+
+class NoisePartsTest(unittest.TestCase):
+
+    def test_counts(self):
+        print("noise: resistor flicker generators, two of them negative")
+        found, negative = measure.flicker_parts(CASES / "noise_parts.txt")
+        self.assertEqual(found, 4)
+        self.assertEqual(negative, 2)
+
+    def test_bad_inputs_fail(self):
+        print("noise: garbled and missing summaries")
+        with self.assertRaises(measure.MeasureError):
+            measure.flicker_parts(CASES / "noise_parts_garbled.txt")
+        code, out = run_cli("noise", {"noise_parts.txt": "noise_parts_garbled.txt"})
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("rppd_flicker_negative =", out)
+        code, out = run_cli("noise", {})
+        self.assertNotEqual(code, 0)
+
+    def test_command_line(self):
+        print("noise: command line on a good summary")
+        code, out = run_cli("noise", {"noise_parts.txt": "noise_parts.txt"})
+        self.assertEqual(code, 0, out)
+        self.assertIn("rppd_flicker_generators = 4", out)
+        self.assertIn("rppd_flicker_negative = 2", out)
+
+
+class StabilityTest(unittest.TestCase):
+    codes = [16, 512, 1008, 144, 272, 350, 400, 640, 768, 896]
+    main_codes = [16, 512, 1008]
+
+    def test_known_margins(self):
+        print("stability: least margins over the main codes and over all codes")
+        result = measure.phase_margins(CASES / "stability_margins.log", self.codes, [10, 100],
+                                       self.main_codes)
+        self.assertEqual(result[10], (61.0, 58.5))
+        self.assertEqual(result[100], (52.0, 49.5))
+
+    def test_line_order(self):
+        print("stability: the same margins with the lines in reverse order")
+        lines = (CASES / "stability_margins.log").read_text().splitlines()
+        folder = Path(tempfile.mkdtemp())
+        try:
+            (folder / "run.log").write_text("\n".join(reversed(lines)) + "\n")
+            result = measure.phase_margins(folder / "run.log", self.codes, [10, 100],
+                                           self.main_codes)
+        finally:
+            shutil.rmtree(folder)
+        self.assertEqual(result[10], (61.0, 58.5))
+        self.assertEqual(result[100], (52.0, 49.5))
+
+    def test_bad_logs_fail(self):
+        print("stability: a missing code and a garbled line")
+        for case in ("stability_missing.log", "stability_garbled.log"):
+            with self.assertRaises(measure.MeasureError):
+                measure.phase_margins(CASES / case, self.codes, [10, 100], self.main_codes)
+            code, out = run_cli("stability", {"run.log": case})
+            self.assertNotEqual(code, 0)
+            self.assertNotIn("pm_10p_deg =", out)
+
+    def test_command_line(self):
+        print("stability: command line on a good log")
+        code, out = run_cli("stability", {"run.log": "stability_margins.log"})
+        self.assertEqual(code, 0, out)
+        self.assertIn("pm_100p_deg = 52.00", out)
+        self.assertIn("pm_sweep_100p_deg = 49.50", out)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=1)
