@@ -3,38 +3,38 @@
 PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all tables logic sizes test check signoff pending clean
+.PHONY: all logic tables switch sizes test signoff check clean
 
 all: logic tables
-
-# gm/ID and switch tables from the kit
-tables:
-	for corner in $(CORNERS); do $(PYTHON) sizing/gmid.py --corner $$corner || exit 1; done
-	$(PYTHON) sizing/switch.py
 
 # register and decode to sg13g2_stdcell netlists
 logic:
 	$(PYTHON) synth/synth.py
 
-# sizes that the netlists carry, from the tables
-sizes: tables
+# gm/ID tables from the kit
+tables:
+	for corner in $(CORNERS); do $(PYTHON) sizing/gmid.py --corner $$corner || exit 1; done
+
+# transmission-gate tables, about 10 minutes on one core
+switch:
+	$(PYTHON) sizing/switch.py
+
+# sizes from the tables; size_string.py also writes the string and tree netlists
+sizes: tables switch
 	$(PYTHON) sizing/size_string.py
 	$(PYTHON) sizing/size_buffer.py
 	$(PYTHON) sizing/size_bias.py
 
-# measurement tests
-test:
+# measurement tests, and the buffer netlists against their sizing script
+test: tables
 	$(PYTHON) tests/test_measure.py
+	$(PYTHON) sizing/size_buffer.py --check
 
 # every check of the sign-off tool
 signoff: logic
 	signoff run signoff/dogtap.toml
 
 check: test signoff
-
-pending:
-	@echo "== signoff/pending"
-	@cat signoff/pending
 
 clean:
 	rm -rf build

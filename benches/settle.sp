@@ -13,14 +13,7 @@ dogtap settle bench
 .include benches/common/supplies.inc
 .include benches/common/register.inc
 
-* device
-XDUT din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 load_en clk rst_n
-+ refh refl out vdda vddd 0 0 dogtap
-
-* pin load
-RSERIES out load 100
-RLOAD load 0 10k
-CLOAD load 0 50p
+.include benches/common/dogtap.inc
 
 .option method=gear reltol=1e-4
 .control

@@ -91,7 +91,8 @@ it. A later reading of the plan added the last three rows.
      - The kit's rppd model negates its flicker density when the current reverses, so string noise
        can read low.
      - minor
-     - A one-unit .noise test picks the orientation, and every string unit uses it.
+     - A one-unit .noise test picks the orientation, and every string unit uses it. With this
+       kit and ngspice the test reads the same positive flicker noise in both orientations.
      - rppd_unit bench
    * - R1
      - The input pairs are degenerated with rppd too. A reversed degeneration resistor, for example
@@ -106,7 +107,7 @@ it. A later reading of the plan added the last three rows.
      - serious
      - The start-up circuit works from DC. The on-state current comes from a separate operating
        point, and a 10 ms ramp is run at both supply ends and every corner.
-     - rows startup and startup_slow
+     - rows startup (startup bench) and startup_slow (startup_slow bench)
    * - R3
      - Lower codes keep both pair types on with less load current to help the output stage, so
        code 350 at ff_hot with 100 pF can have 3 degrees less margin than code 512.

@@ -18,8 +18,8 @@ CORNERS = {
 
 
 def header(corner="tt"):
-    """Model libraries, temperature and supplies of one corner."""
-    c = CORNERS[corner]
+    """Model libraries, temperature and supplies of a corner, by name or as a dict."""
+    c = CORNERS[corner] if isinstance(corner, str) else corner
     return "\n".join([
         f".lib {MODELS}/cornerMOSlv.lib mos_{c['mos']}",
         f".lib {MODELS}/cornerMOShv.lib mos_{c['mos']}",

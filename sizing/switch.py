@@ -53,18 +53,7 @@ def level_widths(wn, wp, taper=TAPER):
 
 def header(corner):
     """Model libraries of a locked corner or of a crossing."""
-    if corner in kit.CORNERS:
-        return kit.header(corner)
-    c = CROSSINGS[corner]
-    return "\n".join([
-        f".lib {kit.MODELS}/cornerMOSlv.lib mos_{c['mos']}",
-        f".lib {kit.MODELS}/cornerMOShv.lib mos_{c['mos']}",
-        f".lib {kit.MODELS}/cornerRES.lib res_{c['res']}",
-        f".lib {kit.MODELS}/cornerCAP.lib cap_{c['cap']}",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']} vddd={c['vddd']}",
-        "",
-    ])
+    return kit.header(corner if corner in kit.CORNERS else CROSSINGS[corner])
 
 
 def fingers(width):

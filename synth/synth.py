@@ -16,21 +16,13 @@ MODULES = ["dogtap_register", "dogtap_decode"]
 
 
 def kit_cells():
-    """Pin order and subcircuit text of every kit cell."""
+    """Pin order of every kit cell, from its SPICE subcircuit line."""
     pins = {}
-    bodies = {}
-    name = None
     for line in CELL_SPICE.read_text().splitlines():
         match = re.match(r"\.subckt\s+(\S+)\s+(.*)", line, re.I)
         if match:
-            name = match.group(1)
-            pins[name] = match.group(2).split()
-            bodies[name] = []
-        if name:
-            bodies[name].append(line)
-            if re.match(r"\.ends", line, re.I):
-                name = None
-    return pins, {cell: "\n".join(lines) for cell, lines in bodies.items()}
+            pins[match.group(1)] = match.group(2).split()
+    return pins
 
 
 def kit_transistors():
@@ -97,7 +89,7 @@ def write_nodeset(module, design, instances, bit_name, out, parent, prefix):
     DAC. Starting every node at its logic level avoids that.
     """
     transistors = kit_transistors()
-    pins, _ = kit_cells()
+    pins = kit_cells()
     known = {bit: f"bit(code, {index})" for index, bit in enumerate(design["ports"]["d"]["bits"])}
     params = []
     nodesets = []
@@ -169,7 +161,7 @@ def port_names(name, width):
     return [base] if width == 1 else [f"{base}{index}" for index in range(width)]
 
 
-def to_spice(module, out, pins, bodies):
+def to_spice(module, out, pins):
     design = json.loads((out / (module + ".json")).read_text())["modules"][module]
 
     # name every bit
@@ -211,11 +203,6 @@ def to_spice(module, out, pins, bodies):
                 sys.exit(f"{module}: pin {pin} of {kind} is unconnected")
         lines.append(f"{instance} {' '.join(nets)} {kind}")
     lines.append(f".ends {module}")
-
-    # The sign-off tool includes this netlist as it is and adds no kit cells
-    # below it, so the cells it uses are copied in from the kit.
-    lines.append("")
-    lines += [bodies[kind] for kind in sorted(used)]
     (out / (module + ".spice")).write_text("\n".join(lines) + "\n")
     if module == "dogtap_decode":
         write_nodeset(module, design, instances, bit_name, out, "xdut", "xdut.xdec")
@@ -228,12 +215,12 @@ def main():
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    pins, bodies = kit_cells()
+    pins = kit_cells()
     cells = set()
     for module in MODULES:
         print(f"synthesising {module}", flush=True)
         synthesise(module, out)
-        cells |= to_spice(module, out, pins, bodies)
+        cells |= to_spice(module, out, pins)
         print(f"wrote {out / (module + '.spice')}")
     (out / "cells.txt").write_text("\n".join(sorted(cells)) + "\n")
     print("kit cells used:", " ".join(sorted(cells)))

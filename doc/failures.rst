@@ -1,0 +1,74 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. The runs named are single benches at the
+typical corner unless stated.
+
+Operating points of the whole DAC took thousands of iterations
+--------------------------------------------------------------
+
+The first dnl bench took 36 s for each operating point and ten minutes for 18 codes, and one code
+fell through gmin and source stepping into a transient operating point. The kit's MOS models carry
+no Newton limiting, so every high-gain part (the kit's logic cells with their stacked inputs, the
+level shifter latches, the summer's floating current source and the bias cell) sent Newton away
+from zero, and the dynamic gmin stepping that rescued it cost about 2,400 iterations of the whole
+netlist. Each block alone converged, and only the complete DAC was slow.
+
+The fix is a starting point for every operating point. synth/synth.py writes nodesets for every
+net and every internal node of the decode cells as expressions of the code, by switch-level
+evaluation of the kit's transistor netlists, and benches/common/code.inc adds nodesets for the
+level shifter outputs, the bias cell and the buffer that follow the expected output level. Most
+operating points now converge directly in about 55 iterations, and the rest still fall back to
+gmin stepping, which gives the same solution. A dc sweep from code to code was tried as well and
+failed at the major carry from 511 to 512, even through every fallback, so the benches solve each
+code from its own starting point.
+
+Kit cells inside the synthesised netlists were missing
+------------------------------------------------------
+
+With the logic netlists given to the sign-off tool as plain netlists, it added no kit cells below
+them and ngspice stopped at the first unknown subcircuit. The netlists are now given as the
+schematics of the register and decode cells, and the tool adds the kit cells that they use.
+
+Summer bias read through a device probe needs schematic cells
+--------------------------------------------------------------
+
+The startup bench reads the current of a summer fold source with an @ probe. The sign-off tool
+accepts device probes only where every cell of the bench has a schematic, and refused the run
+while the logic was given as a netlist. Giving the logic netlists as schematics fixed it.
+
+The bias cell started without its start-up circuit
+--------------------------------------------------
+
+In the first cut of the bias cell, the core came on with the start-up device cut. On a 10 ms ramp,
+leakage through P2 started it near 1.1 V, and on a 10 us ramp the capacitance of the filter
+resistor RP to the substrate did. A cell that starts by accident can also stay off by accident,
+and the planted start-up fault could not have been caught. LK now holds D at G while the start-up
+node is high, so leakage can't start the core, and RP sits over an n-well on VDDA, so its
+capacitance pulls toward VDDA instead of ground. With the start-up device cut, the cell now stays
+off on both ramps, at both supply ends and every corner (block runs in its own testbench).
+
+The pMOS input pairs lost a quarter of their Gm to body effect
+--------------------------------------------------------------
+
+With the pMOS pair bulks on the tail node, body effect cut each degenerated pair's Gm from about
+17 to 13 uS, which slowed the end-region loop near the lower reference. Each pMOS now has its bulk
+on its own source, which needs a separate n-well for each device in the layout.
+
+The output quiescent current reads above its budget
+---------------------------------------------------
+
+The class-AB output was planned at 100 uA and reads 139 uA at mid-scale without load (buffer block
+test at the typical corner). The finger ratio gives 120 uA, and channel-length modulation of the
+0.45 um output devices against their one-finger replicas adds the rest. It was kept, because the
+phase margin at ff_hot with 100 pF near 0.7 V needs it with the load current's help removed: 17
+fingers give about 98 uA and 51.8 degrees, too little room for extraction. The supply current row
+still has margin.
+
+The slow supply ramp lost its time step
+---------------------------------------
+
+The 10 ms VDDA ramp of the startup_slow bench stopped with "timestep too small" at the top node of
+the string, near VDDA = 0.5 V at 3.6 V, and a second time when VDDD came up at 3.0 V. The bench
+now holds the step to 5 us, tightens the truncation tolerance (trtol=1) and ends before VDDD
+comes up, which its figure doesn't need.

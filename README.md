@@ -1,0 +1,146 @@
+# dogtap
+
+dogtap is a 10-bit voltage-output DAC with a rail-to-rail class-AB output buffer, built as the
+analog-output peripheral of a general-purpose microcontroller on IHP SG13G2. The analog part uses
+the 3.3 V sg13_hv devices with the kit's rppd resistors and cmim capacitors, and the logic uses
+sg13g2_stdcell at 1.2 V.
+
+It is a split DAC. A 256-unit rppd string divides the references into 256 intervals, and two
+transmission-gate trees deliver the two ends of the selected interval as REF0 (even tap) and REF1
+(odd tap). Four equal interpolating stages, each with an nMOS and a pMOS input pair, sum into one
+folded-cascode stage with a floating class-AB output. D[1:0] is thermometer-decoded and each
+stage select is XORed with D[2], because even and odd taps swap roles in alternate intervals. In
+every interval exactly D[1:0] stages drive toward the upper tap, so the interpolation is
+monotonic by construction. Feedback is taken at the pin.
+
+```
+ DIN[9:0] LOAD CLK RST_N        1.2 V | 3.3 V
+  --> register --> decode --> 19 level shifters --+--------------+-------------+
+      (dogtap)     (dogtap_core)                   | A_odd        | A_even      | S, SB
+ REFH --50R--+                                     v              v             v
+             |  rstring: 256 x rppd        tree_odd (tree7)   tree_even    buffer: 4 stages,
+ REFL --50R--+  taps T0..T256 ------------------- REF1 ---------- REF0 ----> summer, class-AB
+                                                                             output, Miller
+                bias (start-up, filtered) --- IBN, IBP ---------------------> compensation
+                                                                                 | OUT
+                                                               SENSE <-----------+--- pin
+                                                                 pin load: 100R + (10k || 50p)
+```
+
+The output voltage is `V(code) = VREFL + code * (VREFH - VREFL) / 1024`, where VREFL and VREFH
+are the voltages at the reference pins. With the references at 0.25 V and 2.75 V, 1 LSB is
+2.44 mV.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| rstring | spice/rstring.spice | 256 rppd units of 93.8 Ohm, all oriented alike |
+| tree7 | spice/tree7.spice | binary tree of hv transmission gates, 128 leaves, root enable |
+| tree_even | spice/tree_even.spice | tree7 on even taps 0 to 254 and the tap-256 gate |
+| levelshift | spice/levelshift.spice | 1.2 V to 3.3 V latch, powers up at 0, holds while VDDD is off |
+| stage | spice/stage.spice | select gates, degenerated nMOS and pMOS pairs, own tails |
+| summer | spice/summer.spice | folded cascode, pMOS signal mirror, floating class-AB control |
+| buffer | spice/buffer.spice | four stages, summer, output pair, Miller capacitors |
+| bias | spice/bias.spice | Vgs/R reference, start-up, filtered outputs with bypass |
+| register | rtl/dogtap_register.sv | 10-bit data register, asynchronous active-low reset |
+| decode | rtl/dogtap_decode.sv | odd and even tree addresses, thermometer and XOR selects |
+| dogtap_core | spice/dogtap_core.spice | decode, level shifters, string, trees, bias, buffer |
+| dogtap | spice/dogtap.spice | register and dogtap_core, OUT and SENSE joined at the pin |
+
+The register loads DIN on the rising CLK edge while LOAD is high. RST_N sets code 0. The sizes
+of every block are printed, with the budget line that each serves, by the scripts in sizing/,
+which read gm/ID and switch tables swept from the kit in ngspice (`make sizes`).
+
+## Ratings
+
+| Item | Range |
+|---|---|
+| VDDA | 3.0 to 3.6 V |
+| VDDD | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| REFH, REFL | at most VDDA + 0.3 V, so VDDA must come up before the references |
+| Pin load | 100 Ohm in series with 10 kOhm parallel to 50 pF (10 pF to 100 pF stable) |
+
+REFH and REFL must never exceed VDDA + 0.3 V, because every pMOS of the trees has its n-well on
+VDDA and the tap-256 gate would forward-bias into it. The datasheet will carry this limit once
+it exists.
+
+## Results
+
+Figures from `signoff sim signoff/dogtap.toml BENCH --corner tt` on the schematics with estimated
+wire loads, at the typical corner (27 C, VDDA 3.3 V, VDDD 1.2 V). Nothing here is extracted yet,
+and no figure comes from the model. The sign-off run of CI judges every corner.
+
+| Row | Limit | Typical | Bench |
+|---|---|---|---|
+| function_tt: largest pin error, seven codes through the register | at most 6 mV | 0.09 mV (code 1008) | function |
+| settle_rise: 0 to 1023, 0.5 LSB at the load | at most 2.5 us | 1.08 us | settle |
+| settle_fall: 1023 to 0, 0.5 LSB at the load | at most 2.5 us | 0.87 us | settle |
+| dnl: step-by-step, three intervals | at most 0.5 LSB | 0.008 LSB | dnl |
+| monotonic: smallest step | at least 0 | 0.995 LSB | dnl |
+| pin_error_16: mean and 3 sigma, 30 samples | within 6 mV | -2.59 mV | accuracy |
+| pin_error_512 | within 6 mV | -2.19 mV | accuracy |
+| pin_error_1008 | within 6 mV | -3.53 mV | accuracy |
+| phase_margin_10p: codes 16, 512, 1008 | at least 50 deg | 88.7 deg | stability |
+| phase_margin_100p | at least 50 deg | 71.1 deg | stability |
+| phase_margin_sweep_10p: ten codes | at least 50 deg | 84.5 deg | stability |
+| phase_margin_sweep_100p | at least 50 deg | 66.1 deg | stability |
+| startup: summer bias 50 us after a 10 us ramp, 3.0 and 3.6 V | 0.9 to 1.1 | 0.9994 to 0.9996 | startup |
+| startup_slow: the same after a 10 ms ramp | 0.9 to 1.1 | 0.99999 | startup_slow |
+| vddd_off_pin: pin with VDDA up and VDDD off | 0.2 to 0.3 V | 0.255 V (string 103.7 uA) | startup |
+| noise_10k: output noise at 10 kHz, code 512 | at most 80 nV/rtHz | 39.1 nV/rtHz | noise |
+| noise_integrated: 100 Hz to 100 kHz (stretch) | at most 40 uVrms | 12.1 uVrms | noise |
+| rppd_flicker_sign: resistor flicker generators below zero | 0 | 0 of 277 | noise |
+| supply_current: supplies and references less the load, code 512 | at most 500 uA | 350 uA | current |
+
+The rows for the model, the logic bench and the flow have no bench yet and are listed in
+signoff/pending with every part not built yet. The noise and settling rows ask for the extracted
+buffer, and read the schematic until the buffer is drawn.
+
+## Using it
+
+You need the tools of this machine on PATH (ngspice, Yosys with read_slang, Python 3), the IHP
+SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. Only a
+run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the list of open items in signoff/pending.
+
+To build everything from source and run the main job:
+
+    make all
+
+To run the measurement tests and the whole sign-off:
+
+    make check
+
+`.ci/run` installs what is missing, runs both and prints signoff/pending. While you work on a
+block, run one bench at one corner with `signoff sim signoff/dogtap.toml BENCH --corner tt`.
+
+## Verification
+
+The benches are plain ngspice decks in benches/. They keep the 50 Ohm reference sources and the
+pin load, and drive logic inputs through kit inverters. Operating-point and AC benches instantiate
+dogtap_core and hold the code at the decode inputs. Transient benches instantiate dogtap and load
+codes through the register. The figures that need more than ngspice's own measures come from
+benches/measure.py, whose tests are in tests/ (`make test`).
+
+| Bench | Rows | Run |
+|---|---|---|
+| function | function_tt, function | reset, then codes 0, 16, 256, 512, 768, 1008, 1023 through the register |
+| settle | settle_rise, settle_fall | 0 to 1023 and back, 8 us each, settling at the load node |
+| dnl | dnl, monotonic | operating points at codes 19 to 24, 511 to 516, 1003 to 1008 |
+| accuracy | pin_error_16, pin_error_512, pin_error_1008 | operating points, 30 mismatch samples |
+| stability | phase_margin_10p, phase_margin_100p, phase_margin_sweep_10p, phase_margin_sweep_100p | loop gain between OUT and SENSE, ten codes, two loads |
+| startup | startup, vddd_off_pin | VDDA ramp of 10 us with VDDD off, then VDDD |
+| startup_slow | startup_slow | VDDA ramp of 10 ms with VDDD off |
+| noise | noise_10k, noise_integrated, rppd_flicker_sign, rppd_flicker_found | .noise at code 512 |
+| current | supply_current | transient at code 512 |
+| rppd_unit | none | .noise of one string unit in both orientations |
+
+The operating-point benches set nodesets from the code (build/logic/dogtap_decode_nodeset.inc,
+written by synth/synth.py, and benches/common/code.inc). The kit's transistor models have no
+Newton limiting, and without a starting point an operating point of the whole DAC costs thousands
+of iterations.
+
+The design review of the plan is kept in doc/design_review.rst and the design failures met so far
+in doc/failures.rst.
