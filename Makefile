@@ -7,9 +7,15 @@ CORNERS := tt ss_cold ff_hot
 
 all: logic tables
 
-# register and decode to sg13g2_stdcell netlists
+# register and decode to sg13g2_stdcell netlists, and the core nodesets of the
+# benches that drive dogtap, where the core sits one level further down
 logic:
 	$(PYTHON) synth/synth.py
+	mkdir -p build/benches
+	(grep -v '^\.include' benches/common/core_nodeset.inc; cat build/logic/dogtap_decode_nodeset.inc) \
+	    | sed 's/v(xdut\./v(xdut.xcore./g' > build/benches/dogtap_nodeset.inc
+	$(PYTHON) benches/tree_nodeset.py xdut build/benches/core_tree_nodeset.inc
+	$(PYTHON) benches/tree_nodeset.py xdut.xcore build/benches/dogtap_tree_nodeset.inc
 
 # gm/ID tables from the kit
 tables:

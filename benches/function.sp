@@ -20,20 +20,22 @@ save v(out) v(refh) v(refl)
 tran 5n 28.5u
 
 * pin error at the end of each slot
-let worst = 0
+* Every error starts at 1 V and the measures are cleared before each slot, so a
+* slot whose measure fails keeps an error that fails the row.
+let errors = vector(7) * 0 + 1000
 let slotnum = 0
 foreach code 0 16 256 512 768 1008 1023
-  let slotnum = slotnum + 1
-  let tsample = 0.5u + slotnum * 4u - 20n
+  let tsample = 0.5u + (slotnum + 1) * 4u - 20n
+  unlet vout vrefh vrefl
   meas tran vout find v(out) at=$&tsample
   meas tran vrefh find v(refh) at=$&tsample
   meas tran vrefl find v(refl) at=$&tsample
-  let error = (vout - vrefl - $code * (vrefh - vrefl) / 1024) * 1000
-  echo "code $code error $&error mV"
-  if abs(error) > worst
-    let worst = abs(error)
-  end
+  let errors[slotnum] = abs(vout - vrefl - $code * (vrefh - vrefl) / 1024) * 1000
+  let this = errors[slotnum]
+  echo "code $code error $&this mV"
+  let slotnum = slotnum + 1
 end
+let worst = vecmax(errors)
 echo "error_mv = $&worst"
 .endc
 .end

@@ -15,13 +15,23 @@ from zero, and the dynamic gmin stepping that rescued it cost about 2,400 iterat
 netlist. Each block alone converged, and only the complete DAC was slow.
 
 The fix is a starting point for every operating point. synth/synth.py writes nodesets for every
-net and every internal node of the decode cells as expressions of the code, by switch-level
-evaluation of the kit's transistor netlists, and benches/common/code.inc adds nodesets for the
-level shifter outputs, the bias cell and the buffer that follow the expected output level. Most
-operating points now converge directly in about 55 iterations, and the rest still fall back to
+net and every internal node of the register and decode cells, by switch-level evaluation of the
+kit's transistor netlists: from the code for the decode, and from the reset state for the
+register. A node that a rail reaches only through a device of the other kind starts a threshold
+short of the rail, and a floating node starts at the rail of the devices around it, because
+nodesets that were right to 0.2 V still left code 1008 at ss_cold in gmin stepping.
+benches/common/core_nodeset.inc adds the level shifter outputs, the bias cell and the buffer,
+from converged operating points at tt and ss_cold and along the expected output level. Operating
+points now converge directly in about 60 iterations, and any that does not still falls back to
 gmin stepping, which gives the same solution. A dc sweep from code to code was tried as well and
 failed at the major carry from 511 to 512, even through every fallback, so the benches solve each
 code from its own starting point.
+
+At ss_cold the first sign-off run found the initial operating point of the transient benches
+failing outright, and the function bench then printed an error of 0 mV from no measurement at
+all. The function bench now starts every error at 1 V and clears its measures before each slot,
+so that a missing measurement fails the row, and the register benches get the nodesets of the
+register and of the core at reset.
 
 Kit cells inside the synthesised netlists were missing
 ------------------------------------------------------

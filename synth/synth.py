@@ -44,29 +44,36 @@ def kit_transistors():
 
 
 def switch_level(transistors, values):
-    """Logic level of every node of a static CMOS cell, 0 where it floats."""
+    """Level of every driven node of a static CMOS cell.
+
+    A node that a rail reaches only through a device of the other kind sits a
+    threshold short of that rail, 0.82 or 0.18 of the supply.
+    """
     values = dict(values)
     changed = True
     while changed:
         changed = False
         links = {}
         for drain, gate, source, kind in transistors:
-            if values.get(gate) == (1 if kind == "n" else 0):
-                links.setdefault(drain, set()).add(source)
-                links.setdefault(source, set()).add(drain)
-        for rail, level in (("VDD", 1), ("VSS", 0)):
-            reached = {rail}
-            frontier = [rail]
-            while frontier:
-                node = frontier.pop()
-                for other in links.get(node, ()):
-                    if other not in reached and other not in ("VDD", "VSS"):
-                        reached.add(other)
-                        frontier.append(other)
-            for node in reached:
-                if node not in values:
-                    values[node] = level
-                    changed = True
+            if round(values.get(gate, -1)) == (1 if kind == "n" else 0):
+                links.setdefault(drain, []).append((source, kind))
+                links.setdefault(source, []).append((drain, kind))
+        for rail, level, weak, strong_kind in (("VDD", 1, 0.82, "p"), ("VSS", 0, 0.18, "n")):
+            for only_strong in (True, False):
+                reached = {rail}
+                frontier = [rail]
+                while frontier:
+                    node = frontier.pop()
+                    for other, kind in links.get(node, ()):
+                        if only_strong and kind != strong_kind:
+                            continue
+                        if other not in reached and other not in ("VDD", "VSS"):
+                            reached.add(other)
+                            frontier.append(other)
+                for node in reached:
+                    if node not in values:
+                        values[node] = level if only_strong else weak
+                        changed = True
     return values
 
 
@@ -77,12 +84,14 @@ def minterms(variables, table):
         if level:
             factors = [variable if bit else f"(1 - {variable})"
                        for variable, bit in zip(variables, combination)]
+            if level != 1:
+                factors.insert(0, f"{level:g}")
             terms.append(" * ".join(factors) if factors else "1")
     return " + ".join(terms) if terms else "0"
 
 
-def write_nodeset(module, design, instances, bit_name, out, parent, prefix):
-    """Nodesets of every net and cell node from the code at the decode inputs.
+def write_nodeset(module, design, instances, bit_name, inputs, target, parent, prefix):
+    """Nodesets of every net and cell node from the levels at the inputs.
 
     The kit's transistor models carry no Newton limiting, so an operating
     point of the logic from zero costs thousands of iterations of the whole
@@ -90,52 +99,75 @@ def write_nodeset(module, design, instances, bit_name, out, parent, prefix):
     """
     transistors = kit_transistors()
     pins = kit_cells()
-    known = {bit: f"bit(code, {index})" for index, bit in enumerate(design["ports"]["d"]["bits"])}
+    known = {}
+    for port, expressions in inputs.items():
+        for bit, expression in zip(design["ports"][port]["bits"], expressions):
+            known[bit] = expression
     params = []
     nodesets = []
+    done = set()
     pending = list(instances)
     while pending:
         progress = False
         for instance, cell in list(pending):
             kind = cell["type"]
-            inputs = [pin for pin in pins[kind] if pin not in ("VDD", "VSS", "X", "Y")]
+            inputs = [pin for pin in pins[kind] if pin not in ("VDD", "VSS", "X", "Y", "Q", "Q_N")]
             nets = {pin: cell["connections"][pin][0] for pin in cell["connections"]}
-            if not all(nets[pin] in known for pin in inputs):
-                continue
+            given = [pin for pin in inputs if nets[pin] in known]
+            free = [pin for pin in inputs if nets[pin] not in known]
 
-            # truth table of every node of the cell
+            # truth table of every node over the given inputs, where the free ones don't matter
+            nodes = {t[0] for t in transistors[kind]} | {t[2] for t in transistors[kind]} | set(pins[kind])
+            nodes -= {"VDD", "VSS", *inputs}
+
+            # a floating node leaks toward the rail of the devices around it
+            network = {}
+            for drain, _, source, device in transistors[kind]:
+                for node in (drain, source):
+                    network.setdefault(node, set()).add(device)
+            leak = {node: 1 if network.get(node) == {"p"} else 0 for node in nodes}
             tables = {}
             for index in range(2 ** len(inputs)):
-                combination = tuple((index >> position) & 1 for position in range(len(inputs)))
-                levels = switch_level(transistors[kind], dict(zip(inputs, combination), VDD=1, VSS=0))
-                for node, level in levels.items():
-                    if node not in ("VDD", "VSS") and node not in inputs:
-                        tables.setdefault(node, {})[combination] = level
-            variables = [known[nets[pin]] for pin in inputs]
+                levels_in = {pin: (index >> position) & 1 for position, pin in enumerate(inputs)}
+                levels = switch_level(transistors[kind], dict(levels_in, VDD=1, VSS=0))
+                key = tuple(levels_in[pin] for pin in given)
+                for node in nodes:
+                    level = levels.get(node, leak[node])
+                    table = tables.setdefault(node, {})
+                    if table.get(key, level) != level:
+                        table[key] = None
+                    else:
+                        table.setdefault(key, level)
+            variables = [known[nets[pin]] for pin in given]
 
             for node, table in tables.items():
+                if (instance, node) in done or None in table.values():
+                    continue
                 expression = minterms(variables, table)
+                done.add((instance, node))
+                progress = True
                 if node in nets:
-                    name = f"dec_{bit_name[nets[node]].lower()}"
+                    name = f"{module}_{bit_name[nets[node]].lower()}"
                     params.append(f".param {name} = {{{expression}}}")
                     known[nets[node]] = name
                 else:
                     nodesets.append((f"{prefix}.{instance}.{node.lower()}", expression))
-            pending.remove((instance, cell))
-            progress = True
+            if not free:
+                pending.remove((instance, cell))
+                progress = True
         if not progress:
-            sys.exit(f"{module}: the logic has a loop, no nodeset written")
+            sys.exit(f"{module}: the logic has a loop that no input level breaks, no nodeset written")
 
     ports = {bit for port in design["ports"].values() for bit in port["bits"]}
     lines = [f"* nodesets of {module} from the code, written by synth/synth.py"]
     lines += params
     for bit, name in known.items():
-        if name.startswith("dec_"):
+        if name.startswith(module):
             # a port net takes the name of the net it joins one level up
             scope = parent if bit in ports else prefix
             lines.append(f".nodeset v({scope}.{bit_name[bit].lower()})={{vddd * {name}}}")
     lines += [f".nodeset v({node})={{vddd * ({expression})}}" for node, expression in nodesets]
-    (out / f"{module}_nodeset.inc").write_text("\n".join(lines) + "\n")
+    target.write_text("\n".join(lines) + "\n")
 
 
 def synthesise(module, out):
@@ -204,8 +236,16 @@ def to_spice(module, out, pins):
         lines.append(f"{instance} {' '.join(nets)} {kind}")
     lines.append(f".ends {module}")
     (out / (module + ".spice")).write_text("\n".join(lines) + "\n")
+    # decode under a bench's dogtap_core, register under a bench's dogtap at reset
     if module == "dogtap_decode":
-        write_nodeset(module, design, instances, bit_name, out, "xdut", "xdut.xdec")
+        inputs = {"d": [f"bit(code, {index})" for index in range(10)]}
+        write_nodeset(module, design, instances, bit_name, inputs,
+                      out / "dogtap_decode_nodeset.inc", "xdut", "xdut.xdec")
+    else:
+        inputs = {"din": [f"bit(c1, {index})" for index in range(10)],
+                  "load": ["1"], "rst_n": ["0"], "clk": ["0"]}
+        write_nodeset(module, design, instances, bit_name, inputs,
+                      out / "dogtap_register_nodeset.inc", "xdut", "xdut.xreg")
     return used
 
 

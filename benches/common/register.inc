@@ -5,6 +5,12 @@
 .func level(c, k) {vddd * (1 - (floor(c / pow(2, k)) - 2 * floor(c / pow(2, k + 1))))}
 .param tclk={t0 + 100n}
 
+* nodesets of the register and of the core at reset, written by make logic
+.param code=0
+.include build/benches/dogtap_nodeset.inc
+.include build/logic/dogtap_register_nodeset.inc
+.include build/benches/dogtap_tree_nodeset.inc
+
 * reset, load and clock through kit inverters
 VRSTN nrst 0 PWL(0 {vddd} 200n {vddd} 202n 0)
 VLOADN nload 0 0

@@ -137,10 +137,11 @@ benches/measure.py, whose tests are in tests/ (`make test`).
 | current | supply_current | transient at code 512 |
 | rppd_unit | none | .noise of one string unit in both orientations |
 
-The operating-point benches set nodesets from the code (build/logic/dogtap_decode_nodeset.inc,
-written by synth/synth.py, and benches/common/code.inc). The kit's transistor models have no
-Newton limiting, and without a starting point an operating point of the whole DAC costs thousands
-of iterations.
+Every bench sets nodesets for its first operating point: those of the register and decode are
+written by synth/synth.py into build/logic, and those of the level shifters, bias cell and buffer
+are in benches/common/core_nodeset.inc (`make logic` writes the copy for benches that drive
+dogtap). The kit's transistor models have no Newton limiting, and without a starting point an
+operating point of the whole DAC costs thousands of iterations.
 
 The design review of the plan is kept in doc/design_review.rst and the design failures met so far
 in doc/failures.rst.
