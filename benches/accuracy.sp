@@ -1,6 +1,9 @@
 dogtap accuracy bench
 * Pin error at codes 16, 512 and 1008, code held at the decode inputs
 
+* KLU solver: with Sparse 1.3 every nodeset iteration of a circuit this size costs about 0.2 s
+.option klu
+
 .include spice/dogtap_core.spice
 .include spice/tree_even.spice
 .include spice/buffer.spice
@@ -15,8 +18,6 @@ dogtap accuracy bench
 
 .control
 * error against the line through the reference pins
-alterparam code = 16
-reset
 op
 let error = (v(out) - v(refl) - 16 * (v(refh) - v(refl)) / 1024) * 1000
 echo "error_16_mv = $&error"

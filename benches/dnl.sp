@@ -1,6 +1,9 @@
 dogtap dnl bench
 * Step-by-step levels over three intervals, code held at the decode inputs
 
+* KLU solver: with Sparse 1.3 every nodeset iteration of a circuit this size costs about 0.2 s
+.option klu
+
 .include spice/dogtap_core.spice
 .include spice/tree_even.spice
 .include spice/buffer.spice

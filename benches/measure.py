@@ -228,7 +228,8 @@ def phase_margins(path, codes, loads, main_codes):
 
 def main_stability(folder):
     main_codes = [16, 512, 1008]
-    codes = main_codes + [144, 272, 350, 400, 640, 768, 896]
+    # 144 and 272 had the least margin of ten codes from 16 to 1008 at every corner
+    codes = main_codes + [144, 272]
     result = phase_margins(folder / "run.log", codes, [10, 100], main_codes)
     for load, (main, sweep) in result.items():
         print(f"pm_{load}p_deg = {main:.2f}")

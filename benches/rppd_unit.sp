@@ -30,6 +30,7 @@ echo "rppd_unit_ohm = $&runit"
 echo "rppd_rev_ohm = $&rrev"
 echo "rppd_current_ua = $&current"
 echo "rppd_thermal_nv = $&thermal"
+set thermal_nv = $&thermal
 
 * forward orientation
 noise v(nfwd, lfwd) Ifwd dec 1 10 10k
@@ -39,6 +40,10 @@ let fwd10 = fwd[0]
 let fwd10k = fwd[3]
 echo "rppd_fwd_10_nv = $&fwd10"
 echo "rppd_fwd_10k_nv = $&fwd10k"
+* flicker power at 10 Hz over the thermal power: negative where the model negates its
+* flicker density, so the string's forward orientation must read above 0
+let fwd_excess = fwd10 * fwd10 / ($thermal_nv * $thermal_nv) - 1
+echo "rppd_fwd_flicker_excess = $&fwd_excess"
 
 * reverse orientation
 noise v(nrev, lrev) Irev dec 1 10 10k
@@ -48,5 +53,8 @@ let rev10 = rev[0]
 let rev10k = rev[3]
 echo "rppd_rev_10_nv = $&rev10"
 echo "rppd_rev_10k_nv = $&rev10k"
+let rev_excess = rev10 * rev10 / ($thermal_nv * $thermal_nv) - 1
+echo "rppd_rev_flicker_excess = $&rev_excess"
+
 .endc
 .end

@@ -1,6 +1,9 @@
 dogtap settle bench
 * Full-scale steps loaded through the register, settling at the load node
 
+* KLU solver: with Sparse 1.3 every nodeset iteration of a circuit this size costs about 0.2 s
+.option klu
+
 .include spice/dogtap.spice
 .include spice/dogtap_core.spice
 .include spice/tree_even.spice

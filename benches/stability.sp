@@ -1,5 +1,8 @@
 dogtap stability bench
-* Loop gain broken between OUT and SENSE, two loads, several codes
+* Loop gain broken between OUT and SENSE, two loads, five codes
+
+* KLU solver: with Sparse 1.3 every nodeset iteration of a circuit this size costs about 0.2 s
+.option klu
 
 .include spice/dogtap_core.spice
 .include spice/tree_even.spice
@@ -24,7 +27,7 @@ CLOAD load 0 {cl_pf * 1p}
 
 .control
 foreach load 10 100
-  foreach code 16 512 1008 144 272 350 400 640 768 896
+  foreach code 16 512 1008 144 272
     alterparam cl_pf = $load
     alterparam code = $code
     reset

@@ -1,6 +1,9 @@
 dogtap startup bench
 * VDDA ramps in 10 us with VDDD off, then VDDD comes up
 
+* KLU solver: with Sparse 1.3 every nodeset iteration of a circuit this size costs about 0.2 s
+.option klu
+
 .include spice/dogtap_core.spice
 .include spice/tree_even.spice
 .include spice/buffer.spice
@@ -14,7 +17,7 @@ dogtap startup bench
 
 .include benches/common/core.inc
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 .control
 * on-state summer current from its own solution
 op

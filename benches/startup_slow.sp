@@ -1,6 +1,9 @@
 dogtap slow startup bench
 * VDDA ramps in 10 ms with VDDD off
 
+* KLU solver: with Sparse 1.3 every nodeset iteration of a circuit this size costs about 0.2 s
+.option klu
+
 .include spice/dogtap_core.spice
 .include spice/tree_even.spice
 .include spice/buffer.spice
@@ -23,13 +26,13 @@ echo "on-state summer current $&bias_on A"
 set bias_on_value = "$&bias_on"
 
 * slow ramp
-* The step is held to 5 us and the truncation tolerance tightened, because
-* otherwise the time step collapses at the string's top node near VDDA = 0.5 V.
+* The truncation tolerance is tightened, because otherwise the time step
+* collapses at the string's top node near VDDA = 0.5 V.
 * The run ends before VDDD comes up.
 alterparam on = 0
 reset
 save @n.xdut.xbuf.xsummer.xmbl.nsg13_hv_nmos[ids]
-tran 1u 10.051m 0 5u
+tran 1u 10.051m 0 20u
 meas tran bias_slow find @n.xdut.xbuf.xsummer.xmbl.nsg13_hv_nmos[ids] at=10.05m
 let ratio_slow = bias_slow / $bias_on_value
 echo "bias_ratio_slow = $&ratio_slow"

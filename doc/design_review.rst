@@ -93,7 +93,7 @@ it. A later reading of the plan added the last three rows.
      - minor
      - A one-unit .noise test picks the orientation, and every string unit uses it. With this
        kit and ngspice the test reads the same positive flicker noise in both orientations.
-     - rppd_unit bench
+     - row rppd_unit_flicker (rppd_unit bench)
    * - R1
      - The input pairs are degenerated with rppd too. A reversed degeneration resistor, for example
        after extraction, would subtract its flicker power and let 82 nV/rtHz read as 79.6.
@@ -112,6 +112,8 @@ it. A later reading of the plan added the last three rows.
      - Lower codes keep both pair types on with less load current to help the output stage, so
        code 350 at ff_hot with 100 pF can have 3 degrees less margin than code 512.
      - serious
-     - Output quiescent current sized without the load's help, and the stability bench sweeps ten
-       codes at each load.
+     - Output quiescent current sized without the load's help. A sweep of ten codes from 16 to
+       1008 at every corner and both loads found the least margin at codes 144 and 272 (56.3
+       degrees at ff_hot with 100 pF, sign-off run of the ten-code stability bench), so the
+       stability bench keeps those two codes beside 16, 512 and 1008.
      - rows phase_margin_sweep_10p and phase_margin_sweep_100p

@@ -82,3 +82,24 @@ The 10 ms VDDA ramp of the startup_slow bench stopped with "timestep too small" 
 the string, near VDDA = 0.5 V at 3.6 V, and a second time when VDDD came up at 3.0 V. The bench
 now holds the step to 5 us, tightens the truncation tolerance (trtol=1) and ends before VDDD
 comes up, which its figure doesn't need.
+
+The fast start-up ramp lost its time step at ss_cold
+----------------------------------------------------
+
+The startup bench at ss_cold stopped with "timestep too small" at the reference node REFH 3 us into
+the 10 us VDDA ramp, at both supply ends, so the startup and vddd_off_pin rows had no value there
+and the planted start-up fault could catch nothing. The bench now uses the truncation tolerance of
+the slow ramp (trtol=1); the rows read 0.99934 to 0.99956 and 0.2548 V at ss_cold (one-corner run
+of the startup bench).
+
+The whole CI run took 35 minutes
+--------------------------------
+
+The first CI run on record took 2102 s, over its 30 minutes, and the accuracy bench took most of
+it. Two causes were found by timing one sample's deck alone. Under mismatch at ss_cold no
+operating point converged directly: the latch nodes inside the level shifters had no nodeset, and
+each code fell back to gmin stepping (4920 iterations, 177 s for the three codes). With nodesets on
+those nodes the same operating point takes 13 iterations. And with the Sparse 1.3 solver each
+iteration that holds the 500 nodesets cost about 0.2 s, against 6 ms for a free one; with KLU one
+tt sample takes 22 s instead of 50 s, with the same figures. The benches now use KLU, except the
+noise and rppd_unit benches, since ngspice has no noise analysis with KLU.

@@ -25,6 +25,28 @@
 .nodeset v(xdut.sh1)={vdd * sel(code, 1)} v(xdut.shb1)={vdd * (1 - sel(code, 1))}
 .nodeset v(xdut.sh2)={vdd * sel(code, 2)} v(xdut.shb2)={vdd * (1 - sel(code, 2))}
 .nodeset v(xdut.sh3)={vdd * sel(code, 3)} v(xdut.shb3)={vdd * (1 - sel(code, 3))}
+
+* latch nodes inside the level shifters: without them the operating point under
+* mismatch at ss_cold misses direct convergence and falls back to gmin stepping
+.nodeset v(xdut.xlso0.inb)={vddd * (1 - bit(code, 3))} v(xdut.xlso0.q)={vdd * bit(code, 3)} v(xdut.xlso0.qb)={vdd * (1 - bit(code, 3))}
+.nodeset v(xdut.xlso1.inb)={vddd * (1 - bit(code, 4))} v(xdut.xlso1.q)={vdd * bit(code, 4)} v(xdut.xlso1.qb)={vdd * (1 - bit(code, 4))}
+.nodeset v(xdut.xlso2.inb)={vddd * (1 - bit(code, 5))} v(xdut.xlso2.q)={vdd * bit(code, 5)} v(xdut.xlso2.qb)={vdd * (1 - bit(code, 5))}
+.nodeset v(xdut.xlso3.inb)={vddd * (1 - bit(code, 6))} v(xdut.xlso3.q)={vdd * bit(code, 6)} v(xdut.xlso3.qb)={vdd * (1 - bit(code, 6))}
+.nodeset v(xdut.xlso4.inb)={vddd * (1 - bit(code, 7))} v(xdut.xlso4.q)={vdd * bit(code, 7)} v(xdut.xlso4.qb)={vdd * (1 - bit(code, 7))}
+.nodeset v(xdut.xlso5.inb)={vddd * (1 - bit(code, 8))} v(xdut.xlso5.q)={vdd * bit(code, 8)} v(xdut.xlso5.qb)={vdd * (1 - bit(code, 8))}
+.nodeset v(xdut.xlso6.inb)={vddd * (1 - bit(code, 9))} v(xdut.xlso6.q)={vdd * bit(code, 9)} v(xdut.xlso6.qb)={vdd * (1 - bit(code, 9))}
+.nodeset v(xdut.xlse0.inb)={vddd * (1 - bit(even(code), 0))} v(xdut.xlse0.q)={vdd * bit(even(code), 0)} v(xdut.xlse0.qb)={vdd * (1 - bit(even(code), 0))}
+.nodeset v(xdut.xlse1.inb)={vddd * (1 - bit(even(code), 1))} v(xdut.xlse1.q)={vdd * bit(even(code), 1)} v(xdut.xlse1.qb)={vdd * (1 - bit(even(code), 1))}
+.nodeset v(xdut.xlse2.inb)={vddd * (1 - bit(even(code), 2))} v(xdut.xlse2.q)={vdd * bit(even(code), 2)} v(xdut.xlse2.qb)={vdd * (1 - bit(even(code), 2))}
+.nodeset v(xdut.xlse3.inb)={vddd * (1 - bit(even(code), 3))} v(xdut.xlse3.q)={vdd * bit(even(code), 3)} v(xdut.xlse3.qb)={vdd * (1 - bit(even(code), 3))}
+.nodeset v(xdut.xlse4.inb)={vddd * (1 - bit(even(code), 4))} v(xdut.xlse4.q)={vdd * bit(even(code), 4)} v(xdut.xlse4.qb)={vdd * (1 - bit(even(code), 4))}
+.nodeset v(xdut.xlse5.inb)={vddd * (1 - bit(even(code), 5))} v(xdut.xlse5.q)={vdd * bit(even(code), 5)} v(xdut.xlse5.qb)={vdd * (1 - bit(even(code), 5))}
+.nodeset v(xdut.xlse6.inb)={vddd * (1 - bit(even(code), 6))} v(xdut.xlse6.q)={vdd * bit(even(code), 6)} v(xdut.xlse6.qb)={vdd * (1 - bit(even(code), 6))}
+.nodeset v(xdut.xlse7.inb)={vddd * (1 - bit(even(code), 7))} v(xdut.xlse7.q)={vdd * bit(even(code), 7)} v(xdut.xlse7.qb)={vdd * (1 - bit(even(code), 7))}
+.nodeset v(xdut.xlss0.inb)={vddd * (1 - bit(code, 2))} v(xdut.xlss0.q)={vdd * bit(code, 2)} v(xdut.xlss0.qb)={vdd * (1 - bit(code, 2))}
+.nodeset v(xdut.xlss1.inb)={vddd * (1 - sel(code, 1))} v(xdut.xlss1.q)={vdd * sel(code, 1)} v(xdut.xlss1.qb)={vdd * (1 - sel(code, 1))}
+.nodeset v(xdut.xlss2.inb)={vddd * (1 - sel(code, 2))} v(xdut.xlss2.q)={vdd * sel(code, 2)} v(xdut.xlss2.qb)={vdd * (1 - sel(code, 2))}
+.nodeset v(xdut.xlss3.inb)={vddd * (1 - sel(code, 3))} v(xdut.xlss3.q)={vdd * sel(code, 3)} v(xdut.xlss3.qb)={vdd * (1 - sel(code, 3))}
 .include build/logic/dogtap_decode_nodeset.inc
 
 * bias cell and buffer near their operating points, for the same reason

@@ -84,7 +84,7 @@ and no figure comes from the model. The sign-off run of CI judges every corner.
 | pin_error_1008 | within 6 mV | -3.53 mV | accuracy |
 | phase_margin_10p: codes 16, 512, 1008 | at least 50 deg | 88.7 deg | stability |
 | phase_margin_100p | at least 50 deg | 71.1 deg | stability |
-| phase_margin_sweep_10p: ten codes | at least 50 deg | 84.5 deg | stability |
+| phase_margin_sweep_10p: codes 16, 144, 272, 512, 1008 | at least 50 deg | 84.5 deg | stability |
 | phase_margin_sweep_100p | at least 50 deg | 66.1 deg | stability |
 | startup: summer bias 50 us after a 10 us ramp, 3.0 and 3.6 V | 0.9 to 1.1 | 0.9994 to 0.9996 | startup |
 | startup_slow: the same after a 10 ms ramp | 0.9 to 1.1 | 0.99999 | startup_slow |
@@ -130,18 +130,20 @@ benches/measure.py, whose tests are in tests/ (`make test`).
 | settle | settle_rise, settle_fall | 0 to 1023 and back, 8 us each, settling at the load node |
 | dnl | dnl, monotonic | operating points at codes 19 to 24, 511 to 516, 1003 to 1008 |
 | accuracy | pin_error_16, pin_error_512, pin_error_1008 | operating points, 30 mismatch samples |
-| stability | phase_margin_10p, phase_margin_100p, phase_margin_sweep_10p, phase_margin_sweep_100p | loop gain between OUT and SENSE, ten codes, two loads |
+| stability | phase_margin_10p, phase_margin_100p, phase_margin_sweep_10p, phase_margin_sweep_100p | loop gain between OUT and SENSE, five codes, two loads |
 | startup | startup, vddd_off_pin | VDDA ramp of 10 us with VDDD off, then VDDD |
 | startup_slow | startup_slow | VDDA ramp of 10 ms with VDDD off |
 | noise | noise_10k, noise_integrated, rppd_flicker_sign, rppd_flicker_found | .noise at code 512 |
 | current | supply_current | transient at code 512 |
-| rppd_unit | none | .noise of one string unit in both orientations |
+| rppd_unit | rppd_unit_flicker | .noise of one string unit in both orientations |
 
 Every bench sets nodesets for its first operating point: those of the register and decode are
 written by synth/synth.py into build/logic, and those of the level shifters, bias cell and buffer
 are in benches/common/core_nodeset.inc (`make logic` writes the copy for benches that drive
 dogtap). The kit's transistor models have no Newton limiting, and without a starting point an
-operating point of the whole DAC costs thousands of iterations.
+operating point of the whole DAC costs thousands of iterations. The benches solve with KLU, whose
+nodeset iterations cost a fraction of Sparse 1.3's, except the noise and rppd_unit benches, as
+ngspice has no noise analysis with KLU.
 
 The design review of the plan is kept in doc/design_review.rst and the design failures met so far
 in doc/failures.rst.
