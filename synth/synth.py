@@ -90,7 +90,7 @@ def minterms(variables, table):
     return " + ".join(terms) if terms else "0"
 
 
-def write_nodeset(module, design, instances, bit_name, inputs, target, parent, prefix):
+def write_nodeset(module, design, instances, bit_name, pins, port_levels, target, parent, prefix):
     """Nodesets of every net and cell node from the levels at the inputs.
 
     The kit's transistor models carry no Newton limiting, so an operating
@@ -98,9 +98,8 @@ def write_nodeset(module, design, instances, bit_name, inputs, target, parent, p
     DAC. Starting every node at its logic level avoids that.
     """
     transistors = kit_transistors()
-    pins = kit_cells()
     known = {}
-    for port, expressions in inputs.items():
+    for port, expressions in port_levels.items():
         for bit, expression in zip(design["ports"][port]["bits"], expressions):
             known[bit] = expression
     params = []
@@ -111,14 +110,14 @@ def write_nodeset(module, design, instances, bit_name, inputs, target, parent, p
         progress = False
         for instance, cell in list(pending):
             kind = cell["type"]
-            inputs = [pin for pin in pins[kind] if pin not in ("VDD", "VSS", "X", "Y", "Q", "Q_N")]
+            cell_inputs = [pin for pin in pins[kind] if pin not in ("VDD", "VSS", "X", "Y", "Q", "Q_N")]
             nets = {pin: cell["connections"][pin][0] for pin in cell["connections"]}
-            given = [pin for pin in inputs if nets[pin] in known]
-            free = [pin for pin in inputs if nets[pin] not in known]
+            given = [pin for pin in cell_inputs if nets[pin] in known]
+            free = [pin for pin in cell_inputs if nets[pin] not in known]
 
             # truth table of every node over the given inputs, where the free ones don't matter
             nodes = {t[0] for t in transistors[kind]} | {t[2] for t in transistors[kind]} | set(pins[kind])
-            nodes -= {"VDD", "VSS", *inputs}
+            nodes -= {"VDD", "VSS", *cell_inputs}
 
             # a floating node leaks toward the rail of the devices around it
             network = {}
@@ -127,8 +126,8 @@ def write_nodeset(module, design, instances, bit_name, inputs, target, parent, p
                     network.setdefault(node, set()).add(device)
             leak = {node: 1 if network.get(node) == {"p"} else 0 for node in nodes}
             tables = {}
-            for index in range(2 ** len(inputs)):
-                levels_in = {pin: (index >> position) & 1 for position, pin in enumerate(inputs)}
+            for index in range(2 ** len(cell_inputs)):
+                levels_in = {pin: (index >> position) & 1 for position, pin in enumerate(cell_inputs)}
                 levels = switch_level(transistors[kind], dict(levels_in, VDD=1, VSS=0))
                 key = tuple(levels_in[pin] for pin in given)
                 for node in nodes:
@@ -238,13 +237,13 @@ def to_spice(module, out, pins):
     (out / (module + ".spice")).write_text("\n".join(lines) + "\n")
     # decode under a bench's dogtap_core, register under a bench's dogtap at reset
     if module == "dogtap_decode":
-        inputs = {"d": [f"bit(code, {index})" for index in range(10)]}
-        write_nodeset(module, design, instances, bit_name, inputs,
+        levels = {"d": [f"bit(code, {index})" for index in range(10)]}
+        write_nodeset(module, design, instances, bit_name, pins, levels,
                       out / "dogtap_decode_nodeset.inc", "xdut", "xdut.xdec")
     else:
-        inputs = {"din": [f"bit(c1, {index})" for index in range(10)],
+        levels = {"din": [f"bit(c1, {index})" for index in range(10)],
                   "load": ["1"], "rst_n": ["0"], "clk": ["0"]}
-        write_nodeset(module, design, instances, bit_name, inputs,
+        write_nodeset(module, design, instances, bit_name, pins, levels,
                       out / "dogtap_register_nodeset.inc", "xdut", "xdut.xreg")
     return used
 
