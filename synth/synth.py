@@ -130,7 +130,7 @@ def write_nodeset(module, design, instances, bit_name, pins, port_levels, target
                 levels_in = {pin: (index >> position) & 1 for position, pin in enumerate(cell_inputs)}
                 levels = switch_level(transistors[kind], dict(levels_in, VDD=1, VSS=0))
                 key = tuple(levels_in[pin] for pin in given)
-                for node in nodes:
+                for node in sorted(nodes):
                     level = levels.get(node, leak[node])
                     table = tables.setdefault(node, {})
                     if table.get(key, level) != level:
