@@ -3,19 +3,26 @@
 PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all logic tables switch sizes test signoff check clean
+.PHONY: all logic tables decks switch sizes test signoff check clean
 
-all: logic tables
+all: logic tables decks
 
-# register and decode to sg13g2_stdcell netlists, and the core nodesets of the
-# benches that drive dogtap, where the core sits one level further down
+# register and decode to sg13g2_stdcell netlists, the bias and buffer nodesets from
+# follower sweeps, and the core nodesets of the benches that drive dogtap, where the
+# core sits one level further down
 logic:
 	$(PYTHON) synth/synth.py
 	mkdir -p build/benches
-	(grep -v '^\.include' benches/common/core_nodeset.inc; cat build/logic/dogtap_decode_nodeset.inc) \
+	$(PYTHON) benches/buffer_nodeset.py build/benches/buffer_nodeset.inc
+	(grep -v '^\.include' benches/common/core_nodeset.inc; \
+	    cat build/logic/dogtap_decode_nodeset.inc build/benches/buffer_nodeset.inc) \
 	    | sed 's/v(xdut\./v(xdut.xcore./g' > build/benches/dogtap_nodeset.inc
 	$(PYTHON) benches/tree_nodeset.py xdut build/benches/core_tree_nodeset.inc
 	$(PYTHON) benches/tree_nodeset.py xdut.xcore build/benches/dogtap_tree_nodeset.inc
+
+# level shifter hold deck, committed with its generator
+decks:
+	$(PYTHON) benches/levelshift_hold.py benches/levelshift_hold.sp
 
 # gm/ID tables from the kit
 tables:

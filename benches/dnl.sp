@@ -18,12 +18,17 @@ dogtap dnl bench
 .include benches/common/core.inc
 
 .control
+* echo prints six digits, so the levels go to a file at twelve as well
+set numdgt=12
+set wr_singlescale
+set appendwrite
 foreach code 19 20 21 22 23 24 511 512 513 514 515 516 1003 1004 1005 1006 1007 1008
   alterparam code = $code
   reset
   op
   echo "level $code $&v(out)"
   echo "refs $&v(refh) $&v(refl)"
+  wrdata levels.txt v(out) v(refh) v(refl)
 end
 .endc
 .end

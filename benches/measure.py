@@ -109,8 +109,8 @@ def read_log(path):
     return levels, refs
 
 
-def read_table(path, columns):
-    """Columns of an ngspice wrdata file (x, y pairs per vector)."""
+def read_rows(path, width):
+    """Rows of numbers of a wrdata file, each exactly width wide."""
     rows = []
     for line in Path(path).read_text().splitlines():
         if not line.strip():
@@ -119,9 +119,15 @@ def read_table(path, columns):
             numbers = [float(word) for word in line.split()]
         except ValueError as error:
             raise MeasureError(f"unreadable line in {path}: {line!r}") from error
-        if len(numbers) != 2 * columns:
-            raise MeasureError(f"{path}: expected {2 * columns} numbers, got {len(numbers)}")
+        if len(numbers) != width:
+            raise MeasureError(f"{path}: expected {width} numbers, got {len(numbers)}")
         rows.append(numbers)
+    return rows
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file (x, y pairs per vector)."""
+    rows = read_rows(path, 2 * columns)
     if not rows:
         raise MeasureError(f"{path} is empty")
     time = [row[0] for row in rows]
@@ -155,10 +161,32 @@ def flicker_parts(path):
     return found, negative
 
 
+def refine(levels, refs, path):
+    """Levels and references at full precision from the bench's wrdata file.
+
+    The file holds one row per operating point, in the log's order: the scale, then
+    V(out), V(refh) and V(refl). The log prints six digits, 10 uV at the pin, so it only
+    checks that the rows belong to its codes.
+    """
+    rows = [numbers[1:] for numbers in read_rows(path, 4)]
+    if len(rows) != len(levels) or len(rows) != len(refs):
+        raise MeasureError(f"{path}: {len(rows)} rows for {len(levels)} levels and {len(refs)} reference lines")
+    precise, exact_refs = {}, []
+    for (code, rounded), (high, low), row in zip(levels.items(), refs, rows):
+        _finite(row, f"{path} row of code {code}")
+        for printed, value in zip((rounded, high, low), row):
+            if abs(printed - value) > 1e-5 * max(1.0, abs(value)):
+                raise MeasureError(f"{path}: row of code {code} reads {value}, the log {printed}")
+        precise[code] = row[0]
+        exact_refs.append((row[1], row[2]))
+    return precise, exact_refs
+
+
 def main_dnl(folder):
     levels, refs = read_log(folder / "run.log")
     if not refs:
         raise MeasureError("no reference voltages in the log")
+    levels, refs = refine(levels, refs, folder / "levels.txt")
 
     # ideal LSB from the reference pins, one per operating point
     lsb = sum(high - low for high, low in refs) / len(refs) / 1024

@@ -1,5 +1,5 @@
 dogtap slow startup bench
-* VDDA ramps in 10 ms with VDDD off
+* VDDA ramps in 10 ms with VDDD off, and the pin is read before VDDD comes up
 
 * KLU solver: with Sparse 1.3 every nodeset iteration of a circuit this size costs about 0.2 s
 .option klu
@@ -31,10 +31,12 @@ set bias_on_value = "$&bias_on"
 * The run ends before VDDD comes up.
 alterparam on = 0
 reset
-save @n.xdut.xbuf.xsummer.xmbl.nsg13_hv_nmos[ids]
+save v(out) @n.xdut.xbuf.xsummer.xmbl.nsg13_hv_nmos[ids]
 tran 1u 10.051m 0 20u
 meas tran bias_slow find @n.xdut.xbuf.xsummer.xmbl.nsg13_hv_nmos[ids] at=10.05m
+meas tran pin_slow find v(out) at=10.05m
 let ratio_slow = bias_slow / $bias_on_value
 echo "bias_ratio_slow = $&ratio_slow"
+echo "pin_slow_v = $&pin_slow"
 .endc
 .end

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by readers who had only the requirements and the plan.
 Each finding below came with a failing case worked by hand. The table gives the case, its
 severity, the fix taken into the plan and the bench or row of ``signoff/dogtap.toml`` that covers
-it. A later reading of the plan added the last three rows.
+it. A later reading of the plan added the rows R1 to R3. The rows L1, L5, L6 and L7 come from a
+reading of the first whole circuit and from runs of it beyond the locked corners. The power-on
+reset that answers L1 changed the architecture, so it was read again by a reviewer who had no
+part in it, who ran decks of one reset and 19 shifters to confirm each case (rows P1 to P5).
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +120,97 @@ it. A later reading of the plan added the last three rows.
        degrees at ff_hot with 100 pF, sign-off run of the ten-code stability bench), so the
        stability bench keeps those two codes beside 16, 512 and 1008.
      - rows phase_margin_sweep_10p and phase_margin_sweep_100p
+   * - L1
+     - Each level shifter alone at ff_hot, VDDA rising in 10 ms with VDDD at 0, under mismatch:
+       about 6% came up with OUT high. The skewed latch decides near VDDA = 0.36 V in weak
+       inversion, where mismatch and nMOS leakage at 105 C outweigh its 2:1 pull-ups. A wrong
+       even-tree shifter moves the pin by 0.2 to 0.3 V until VDDD comes up.
+     - serious
+     - A power-on reset (por) senses VDDA through a resistor divider as a DC level and holds every
+       shifter at code 0 until VDDA reaches 1.83 to 1.99 V, then releases it. The shifter is a
+       static latch with weak nMOS keepers and no skew. The levelshift_powerup bench counts 0 of
+       209 high at tt, ss_cold and ff_hot (two samples each). A copy of the bench with the
+       first, skewed latch and no reset counts 10 of 209 high at ff_hot (seed 1), so the bench
+       sees the fault it guards. A copy with the new latch and the reset held inactive counts 0
+       at ff_hot (seed 2) and at ss_cold (seed 1): the off current and capacitance of the reset
+       pMOS already lean each latch toward OUT low, and the reset makes that state certain
+       rather than a matter of leakage.
+     - rows levelshift_powerup and por_release_high (levelshift_powerup bench); row
+       slow_ramp_pin (startup_slow bench, pin after the 10 ms ramp with VDDD off)
+   * - L5
+     - XCP and XCN were commented 10 pF and read 12.8 to 13.9 pF over the corners, and the dnl
+       bench printed the pin to 10 uV (0.004 LSB).
+     - minor
+     - The comments give 12.8 to 13.9 pF and a pole near 1.4 kHz. The dnl bench writes its
+       levels at twelve digits to a file, which the measurement checks against the log.
+     - measurement tests (dnl precise levels); row dnl
+   * - L6
+     - The settle bench stopped with "timestep too small" at the reset-release edge under KLU at
+       ss with fast passives, -40 C and 3.0 V.
+     - moderate
+     - The reset ramp had breakpoints only at its ends, so the step grew to 0.5 ns inside the
+       edge and Newton failed on it. Under KLU the failed iterate went non-finite and the kit's
+       OSDI models, which restart from the last iterate, never recovered. The reset and clock
+       edges are now given in four pieces, so that ngspice breaks the step at every quarter of
+       an edge. Tolerances, solver and maximum step are unchanged.
+     - every transient bench at ss_cold_bcs in the crossings configuration (table in Crossings)
+   * - L7
+     - Codes 200 to 247 at tt fell back to dynamic gmin stepping (about 3,100 iterations),
+       because the typed buffer nodesets put the nMOS pairs' tail and source nodes 0.14 V high.
+     - minor
+     - benches/buffer_nodeset.py sweeps the bias cell and buffer as a follower at every locked
+       corner in make logic and writes the nodesets as curves of the output level. Codes 200 to
+       247 converged directly in 19 to 32 iterations at tt and in 18 to 38 at ss_cold_bcs
+       (scratch operating-point deck of those codes). No figure of dnl, accuracy, stability or
+       noise moved.
+     - every operating point of the benches
+   * - P1
+     - With VDDA up and VDDD off, a shifter holding OUT high kept QB low only by the off current
+       of its input pull-down, against the reset pMOS and the pull-ups. Without keepers, 2 of
+       209 lost their state at ff_hot and drew 5 mA from VDDA.
+     - serious
+     - nMOS keepers of 0.3 um by 12 um make the latch static. They sink 0.66 uA at ff_hot
+       against 72 pA of leakage and slow the worst flip at ss, -40 C, 3.6 V and VDDD 1.08 V to
+       6 ns, inside the 20 ns of the settling budget.
+     - row levelshift_hold (levelshift_hold bench, 209 shifters, 0 lost at every corner)
+   * - P2
+     - The release level follows the nMOS threshold of the detector: 1.38 to 1.46 V at ff with
+       slow passives, 105 C and 3.6 V (three seeds), against 1.83 to 1.99 V at the locked
+       corners and 2.30 to 2.36 V at ss_cold_bcs on the 10 ms ramp.
+     - minor
+     - No change. Every shifter still came up low, and with the keepers a latch released at
+       1.4 V holds its state or takes the input's, so an early release does no harm. The level
+       that matters is the highest, which must stay below the least VDDA of 3.0 V.
+     - row por_release_high (at most 2.6 V); the crossing itself is run in the next crossings
+       table
+   * - P3
+     - The keepers raise the VDDD level at which a shifter follows its input, from 0.71 to 0.73 V
+       to 0.82 to 0.85 V at ss, -40 C, 3.6 V. At the switch the 19 shifters drew a peak of 0.83 mA
+       (1.05 mA at ff_hot) for about 20 ns.
+     - minor
+     - No change. The margin to VDDD = 1.08 V is 0.23 V, and the overlap of the gate halves is no
+       longer than in a normal switch.
+     - reviewer's VDDD ramp decks at ss_cold with 3.6 V and at ff_hot
+   * - P4
+     - A code held with VDDD off survives, but the register comes up undefined with VDDD, and the
+       shifters follow it from about 0.62 V (ff_hot) to 0.85 V of VDDD.
+     - minor
+     - The README's Power-up section asks for RST_N low while VDDD comes up, or a reload of the
+       code.
+     - reviewer's VDDD cycle decks; no bench of the project powers VDDD down
+   * - P5
+     - A brown-out of VDDA to 1.5 V resets or keeps the code depending on the corner and the
+       length of the dip (kept for 1 us at ss_cold, reset for 10 us; kept for 10 us at ff_hot,
+       reset for 1 ms; reset for every length at ss_cold_bcs). All 19 shifters always went the
+       same way, and no partial reset pulse was seen.
+     - none
+     - No change. The README states that a dip to 1.0 V or lower resets the code and one that
+       stays above 1.7 V keeps it, and that a dip in between may do either.
+     - reviewer's dip decks only; no bench of the project runs a dip
+
+Cases that held in the same review: power-up with VDDD off at tt, ss_cold, ff_hot and four
+crossings on both ramps (10 us and 10 ms), three seeds, 0 of 19 high in 42 runs; VDDD up first
+with alternating inputs, where exactly the expected shifters came up high after the release at
+every corner; a step of VDDA from 3.0 to 3.6 V in 1 ns to 100 ns, which moved the detector node by
+at most 0.125 V and left PORB and the code alone; the reset's own current, 0.65 uA at ss_cold
+and 1.02 uA at ff_hot for a reset and 19 shifters at rest.

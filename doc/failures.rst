@@ -104,3 +104,56 @@ iteration that holds the 500 nodesets cost about 0.2 s, against 6 ms for a free 
 tt sample takes 22 s instead of 50 s, with the same figures. The benches now use KLU, except the
 noise and rppd_unit benches, since ngspice has no noise analysis with KLU. The next whole CI run
 on a clean clone took 8 min 49 s, with the same figures.
+
+A level shifter came up with OUT high
+-------------------------------------
+
+The first level shifters set their power-up state by skew alone: the QB side of the latch had
+twice the pull-up and a coupling capacitor to VDDA. At ff, 105 C and 3.6 V, on a 10 ms VDDA ramp
+with VDDD off, about 6% of mismatched shifters came up with OUT high, because the latch decides
+near VDDA = 0.36 V in weak inversion, where mismatch and leakage outweigh the skew (design
+review, L1). No bench showed it, because none ramped under mismatch. The fix is a power-on reset
+that senses VDDA as a DC level and holds every shifter at code 0 until VDDA is up, and a static
+latch without skew. The levelshift_powerup bench ramps 209 mismatched shifters under 11 resets.
+
+Latches flipped at the reset's release in the power-up bench
+------------------------------------------------------------
+
+With the keepers in place, the power-up bench with a 10 us maximum step counted 9 and 22 shifters
+high at tt and 17 at ss_cold. The solver stepped over the onset of a release edge in a step of
+about 0.16 us, and Newton settled some latches of that reset in their other state. A deck of one
+reset and 19 shifters reproduced it at ss. With a 1 us or 2 us maximum step the count was 0 and
+the step across every edge was under 1.2 ns. The bench holds its step to 2 us, at about 2.5 times
+the points. Extra breakpoints around the release cost more than the cap (17,089 points against
+5,201).
+
+The hold check's operating point lost every latch
+-------------------------------------------------
+
+An operating point with nodesets on the latch nodes fell back to dynamic gmin stepping at ss,
+-40 C and settled every latch near mid-rail (40 of 40 lost), although a keeper sinks 0.86 uA
+against femtoamperes of leakage there. The hold bench sets its states with `.ic` and reads them
+after a 3 ms transient.
+
+The settle bench lost its time step at the reset edge
+-----------------------------------------------------
+
+At ss with fast passives (-40 C, 3.0 V) the settle bench stopped at 201 ns with "timestep too
+small" at rst_n. The reset ramp had breakpoints only at its ends, so the step grew to 0.5 ns inside
+the edge and Newton failed on it. Under KLU the failed iterate went non-finite (the matrix at the
+stop held NaN in 50,450 of 76,074 entries), and the kit's OSDI models, which restart from the last
+iterate, never recovered. Sparse failed the same step and recovered. Whether KLU's iterate goes
+non-finite depends on rounding alone: the register alone, the core without the buffer and the
+edge moved to 250 ns all passed. The reset and clock edges are now given in four pieces each, so
+ngspice breaks the step at every quarter of an edge.
+
+Codes near 0.8 V fell back to gmin stepping
+-------------------------------------------
+
+At tt, codes 200 to 247 took dynamic gmin stepping, about 3,100 iterations each. The buffer
+nodesets had been typed from earlier runs through three output levels, and they set the nMOS
+pairs' tail and source nodes 0.14 V high where the pairs start to conduct. Removing them did not
+help (code 200 still took 3,135 iterations). make logic now sweeps the bias cell and buffer as a
+follower at every locked corner and writes the nodesets as curves of the output level, blended
+by vddd, the one parameter that sets the corners apart in a deck. Those codes converge directly in
+19 to 38 iterations at tt and ss_cold_bcs.

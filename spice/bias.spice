@@ -16,13 +16,13 @@ XN3 NG NG VSSA VSSA sg13_hv_nmos w=1.5u l=8u ; gm/ID 4, long for matching and fl
 XPO IBN PF VDDA VDDA sg13_hv_pmos w=12u l=8u ng=2 ; 2 x P1, 5 uA
 XNO IBP NF VSSA VSSA sg13_hv_nmos w=3u l=8u ng=2 ; 2 x N3, 5 uA
 
-* output filters, 2 kHz
+* output filters, pole near 1.4 kHz
 * RP sits over an n-well on VDDA. Its substrate capacitance would otherwise pull PG
 * low on a fast supply ramp and start the core without the start-up circuit.
 XRP PG PF VDDA rppd w=0.5u l=15670u ; 8 MOhm
-XCP VDDA PF VDDA VDDA sg13_hv_pmos w=40u l=20u m=4 ; 10 pF, charged by the core in about 5 us
+XCP VDDA PF VDDA VDDA sg13_hv_pmos w=40u l=20u m=4 ; 12.8 to 13.9 pF over the corners, charged by the core in about 5 us
 XRN NG NF VSSA rppd w=0.5u l=15670u ; 8 MOhm
-XCN VSSA NF VSSA VSSA sg13_hv_nmos w=40u l=20u m=4 ; 10 pF
+XCN VSSA NF VSSA VSSA sg13_hv_nmos w=40u l=20u m=4 ; 12.8 to 13.9 pF over the corners
 
 * start-up
 XPU1 PU1 VSSA VDDA VDDA sg13_hv_pmos w=0.45u l=60u ; pull-up stack, 0.12 to 0.25 uA static

@@ -6,26 +6,29 @@ XDEC D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
 + A_ODD0 A_ODD1 A_ODD2 A_ODD3 A_ODD4 A_ODD5 A_ODD6 A_EVEN0 A_EVEN1 A_EVEN2 A_EVEN3 A_EVEN4 A_EVEN5
 + A_EVEN6 A_EVEN7 S0 S1 S2 S3 VDDD VSSD dogtap_decode
 
+* power-on reset, holds the level shifters at code 0 until VDDA is up
+XPOR PORB VDDA VSSA por
+
 * level shifters
-XLSO0 A_ODD0 AO0 AOB0 VDDD VDDA VSSA levelshift
-XLSO1 A_ODD1 AO1 AOB1 VDDD VDDA VSSA levelshift
-XLSO2 A_ODD2 AO2 AOB2 VDDD VDDA VSSA levelshift
-XLSO3 A_ODD3 AO3 AOB3 VDDD VDDA VSSA levelshift
-XLSO4 A_ODD4 AO4 AOB4 VDDD VDDA VSSA levelshift
-XLSO5 A_ODD5 AO5 AOB5 VDDD VDDA VSSA levelshift
-XLSO6 A_ODD6 AO6 AOB6 VDDD VDDA VSSA levelshift
-XLSE0 A_EVEN0 AE0 AEB0 VDDD VDDA VSSA levelshift
-XLSE1 A_EVEN1 AE1 AEB1 VDDD VDDA VSSA levelshift
-XLSE2 A_EVEN2 AE2 AEB2 VDDD VDDA VSSA levelshift
-XLSE3 A_EVEN3 AE3 AEB3 VDDD VDDA VSSA levelshift
-XLSE4 A_EVEN4 AE4 AEB4 VDDD VDDA VSSA levelshift
-XLSE5 A_EVEN5 AE5 AEB5 VDDD VDDA VSSA levelshift
-XLSE6 A_EVEN6 AE6 AEB6 VDDD VDDA VSSA levelshift
-XLSE7 A_EVEN7 AE7 AEB7 VDDD VDDA VSSA levelshift
-XLSS0 S0 SH0 SHB0 VDDD VDDA VSSA levelshift
-XLSS1 S1 SH1 SHB1 VDDD VDDA VSSA levelshift
-XLSS2 S2 SH2 SHB2 VDDD VDDA VSSA levelshift
-XLSS3 S3 SH3 SHB3 VDDD VDDA VSSA levelshift
+XLSO0 A_ODD0 AO0 AOB0 PORB VDDD VDDA VSSA levelshift
+XLSO1 A_ODD1 AO1 AOB1 PORB VDDD VDDA VSSA levelshift
+XLSO2 A_ODD2 AO2 AOB2 PORB VDDD VDDA VSSA levelshift
+XLSO3 A_ODD3 AO3 AOB3 PORB VDDD VDDA VSSA levelshift
+XLSO4 A_ODD4 AO4 AOB4 PORB VDDD VDDA VSSA levelshift
+XLSO5 A_ODD5 AO5 AOB5 PORB VDDD VDDA VSSA levelshift
+XLSO6 A_ODD6 AO6 AOB6 PORB VDDD VDDA VSSA levelshift
+XLSE0 A_EVEN0 AE0 AEB0 PORB VDDD VDDA VSSA levelshift
+XLSE1 A_EVEN1 AE1 AEB1 PORB VDDD VDDA VSSA levelshift
+XLSE2 A_EVEN2 AE2 AEB2 PORB VDDD VDDA VSSA levelshift
+XLSE3 A_EVEN3 AE3 AEB3 PORB VDDD VDDA VSSA levelshift
+XLSE4 A_EVEN4 AE4 AEB4 PORB VDDD VDDA VSSA levelshift
+XLSE5 A_EVEN5 AE5 AEB5 PORB VDDD VDDA VSSA levelshift
+XLSE6 A_EVEN6 AE6 AEB6 PORB VDDD VDDA VSSA levelshift
+XLSE7 A_EVEN7 AE7 AEB7 PORB VDDD VDDA VSSA levelshift
+XLSS0 S0 SH0 SHB0 PORB VDDD VDDA VSSA levelshift
+XLSS1 S1 SH1 SHB1 PORB VDDD VDDA VSSA levelshift
+XLSS2 S2 SH2 SHB2 PORB VDDD VDDA VSSA levelshift
+XLSS3 S3 SH3 SHB3 PORB VDDD VDDA VSSA levelshift
 
 * string, REFL and REFH are its end taps
 XSTRING REFL

@@ -96,16 +96,33 @@ class DnlTest(unittest.TestCase):
 
     def test_command_line(self):
         print("dnl: command line on a good, a garbled and an incomplete log")
-        code, out = run_cli("dnl", {"run.log": "dnl_known.log"})
+        precise = {"run.log": "dnl_precise.log", "levels.txt": "dnl_precise_levels.txt"}
+        code, out = run_cli("dnl", precise)
         self.assertEqual(code, 0, out)
         self.assertIn("dnl_max_lsb = 0.2500", out)
         self.assertIn("step_min_lsb = 0.7500", out)
-        code, out = run_cli("dnl", {"run.log": "dnl_garbled.log"})
+        code, out = run_cli("dnl", {"run.log": "dnl_garbled.log", "levels.txt": "dnl_precise_levels.txt"})
         self.assertNotEqual(code, 0)
         self.assertNotIn("dnl_max_lsb =", out)
-        code, out = run_cli("dnl", {"run.log": "dnl_norefs.log"})
+        code, out = run_cli("dnl", {"run.log": "dnl_norefs.log", "levels.txt": "dnl_precise_levels.txt"})
         self.assertNotEqual(code, 0)
         code, out = run_cli("dnl", {})
+        self.assertNotEqual(code, 0)
+
+    def test_precise_levels(self):
+        print("dnl: levels from the twelve-digit file, which must belong to the log's codes")
+        levels, refs = measure.read_log(CASES / "dnl_precise.log")
+        rounded, _ = measure.dnl(levels, (refs[0][0] - refs[0][1]) / 1024)
+        self.assertGreater(abs(rounded - 0.25), 5e-5)
+        levels, refs = measure.refine(levels, refs, CASES / "dnl_precise_levels.txt")
+        worst, smallest = measure.dnl(levels, (refs[0][0] - refs[0][1]) / 1024)
+        self.assertAlmostEqual(worst, 0.25, places=9)
+        self.assertAlmostEqual(smallest, 0.75, places=9)
+        for case in ("dnl_precise_misplaced.txt", "dnl_precise_short.txt"):
+            code, out = run_cli("dnl", {"run.log": "dnl_precise.log", "levels.txt": case})
+            self.assertNotEqual(code, 0, case)
+            self.assertNotIn("dnl_max_lsb =", out)
+        code, out = run_cli("dnl", {"run.log": "dnl_precise.log"})
         self.assertNotEqual(code, 0)
 
 

@@ -12,9 +12,14 @@
 .include build/benches/dogtap_tree_nodeset.inc
 
 * reset, load and clock through kit inverters
-VRSTN nrst 0 PWL(0 {vddd} 200n {vddd} 202n 0)
+* Each ramp is given in four straight pieces, so ngspice places a breakpoint every
+* quarter of the edge and starts each piece with a tenth of its length. With only the
+* two corners of the ramp, the step grew to 0.5 ns inside the reset edge, its Newton
+* iteration diverged, and the kit's models never recovered from the diverged iterate.
+VRSTN nrst 0 PWL(0 {vddd} 200n {vddd} 200.5n {0.75 * vddd} 201n {0.5 * vddd} 201.5n {0.25 * vddd} 202n 0)
 VLOADN nload 0 0
-VCLKN nclk 0 PULSE({vddd} 0 {tclk} 1n 1n 20n {slot})
+VCLKN nclk 0 PWL(0 {vddd} 0.25n {0.75 * vddd} 0.5n {0.5 * vddd} 0.75n {0.25 * vddd} 1n 0
++ 21n 0 21.25n {0.25 * vddd} 21.5n {0.5 * vddd} 21.75n {0.75 * vddd} 22n {vddd} {slot} {vddd}) r=0 td={tclk}
 XIRST rst_n nrst vddd 0 sg13g2_inv_1
 XILOAD load_en nload vddd 0 sg13g2_inv_1
 XICLK clk nclk vddd 0 sg13g2_inv_1

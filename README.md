@@ -33,20 +33,21 @@ are the voltages at the reference pins. With the references at 0.25 V and 2.75 V
 
 ## Blocks
 
-| Block | File | Contents |
-|---|---|---|
-| rstring | spice/rstring.spice | 256 rppd units of 93.8 Ohm, all oriented alike |
-| tree7 | spice/tree7.spice | binary tree of hv transmission gates, 128 leaves, root enable |
-| tree_even | spice/tree_even.spice | tree7 on even taps 0 to 254 and the tap-256 gate |
-| levelshift | spice/levelshift.spice | 1.2 V to 3.3 V latch, powers up at 0, holds while VDDD is off |
-| stage | spice/stage.spice | select gates, degenerated nMOS and pMOS pairs, own tails |
-| summer | spice/summer.spice | folded cascode, pMOS signal mirror, floating class-AB control |
-| buffer | spice/buffer.spice | four stages, summer, output pair, Miller capacitors |
-| bias | spice/bias.spice | Vgs/R reference, start-up, filtered outputs with bypass |
-| register | rtl/dogtap_register.sv | 10-bit data register, asynchronous active-low reset |
-| decode | rtl/dogtap_decode.sv | odd and even tree addresses, thermometer and XOR selects |
-| dogtap_core | spice/dogtap_core.spice | decode, level shifters, string, trees, bias, buffer |
-| dogtap | spice/dogtap.spice | register and dogtap_core, OUT and SENSE joined at the pin |
+| Block | File | Contents | Ports |
+|---|---|---|---|
+| rstring | spice/rstring.spice | 256 rppd units of 93.8 Ohm, all oriented alike | REFH REFL T0..T256 VSSA |
+| tree7 | spice/tree7.spice | binary tree of hv transmission gates, 128 leaves, root enable | T0..T127 OUT A[6:0] AB[6:0] EN ENB VDDA VSSA |
+| tree_even | spice/tree_even.spice | tree7 on even taps 0 to 254 and the tap-256 gate | even taps, REF0, A_even[7:0] and complements |
+| por | spice/por.spice | power-on reset: VDDA divider, level detector, output chain | PORB VDDA VSSA |
+| levelshift | spice/levelshift.spice | 1.2 V to 3.3 V static latch, held at 0 by PORB, holds while VDDD is off | IN OUT OUTB PORB VDDD VDDA VSSA |
+| stage | spice/stage.spice | select gates, degenerated nMOS and pMOS pairs, own tails | REF0 REF1 SEL SELB SENSE, four summing outputs, bias |
+| summer | spice/summer.spice | folded cascode, pMOS signal mirror, floating class-AB control | summing nodes, gate drives, bias |
+| buffer | spice/buffer.spice | four stages, summer, output pair, Miller capacitors | REF0 REF1 S[3:0] SB[3:0] OUT SENSE IBN IBP VDDA VSSA |
+| bias | spice/bias.spice | Vgs/R reference, start-up, filtered outputs with bypass | IBN IBP VDDA VSSA |
+| register | rtl/dogtap_register.sv | 10-bit data register, asynchronous active-low reset | DIN[9:0] LOAD CLK RST_N D[9:0] |
+| decode | rtl/dogtap_decode.sv | odd and even tree addresses, thermometer and XOR selects | D[9:0] A_odd[6:0] A_even[7:0] S[3:0] |
+| dogtap_core | spice/dogtap_core.spice | decode, power-on reset, level shifters, string, trees, bias, buffer | D[9:0] REFH REFL OUT SENSE VDDA VDDD VSSA VSSD |
+| dogtap | spice/dogtap.spice | register and dogtap_core, OUT and SENSE joined at the pin | DIN[9:0] LOAD CLK RST_N REFH REFL OUT VDDA VDDD VSSA VSSD |
 
 The register loads DIN on the rising CLK edge while LOAD is high. RST_N sets code 0. The sizes
 of every block are printed, with the budget line that each serves, by the scripts in sizing/,
@@ -66,13 +67,32 @@ REFH and REFL must never exceed VDDA + 0.3 V, because every pMOS of the trees ha
 VDDA and the tap-256 gate would forward-bias into it. The datasheet will carry this limit once
 it exists.
 
+## Power-up
+
+VDDA must come up first, and VDDD may stay off. The power-on reset (por) compares a divided VDDA
+with an nMOS threshold and holds PORB low until VDDA reaches 1.83 to 1.99 V on a 10 ms ramp at the
+three corners (levelshift_powerup bench, two samples of 11 resets each). While PORB is low, every
+level shifter is held at code 0, so REF0 and REF1 are taps 0 and 1 and the pin rests at VREFL. The
+reset draws about 0.6 to 1.0 uA with its 19 shifters at rest.
+
+The level shifters are static latches. Once released, they hold their state with VDDD off, and
+they follow the decode as soon as VDDD passes about 0.6 V (ff_hot) to 0.85 V (ss_cold). The
+register comes up with VDDD in no defined state, so you must hold RST_N low while VDDD comes up,
+or load the code again, before you rely on the pin.
+
+A dip of VDDA to 1.0 V or lower resets every shifter to code 0, and a dip that stays above 1.7 V
+keeps the code. A dip in between may do either, depending on its length and the corner, but all
+shifters of the part go the same way.
+
 ## Results
 
 Figures from the whole sign-off run `signoff run signoff/dogtap.toml` of 2026-12-22 (in `.ci/run`
 on a clean clone, 8 min 49 s on 8 cores), on the schematics with estimated wire loads. Typical is
 tt (27 C, VDDA 3.3 V, VDDD 1.2 V); the worst is the least favourable of tt, ss_cold (-40 C,
 3.0 V) and ff_hot (105 C, 3.6 V), with the corner named. Nothing here is extracted yet, and no
-figure comes from the model.
+figure comes from the model. The rows of the power-on reset and the level shifters
+(levelshift_powerup, por_release_high, levelshift_hold, slow_ramp_pin) come from single-bench
+runs of `signoff sim` on 2026-12-23 and are held by the CI run.
 
 | Row | Limit | Typical | Worst corner | Bench |
 |---|---|---|---|---|
@@ -96,6 +116,10 @@ figure comes from the model.
 | rppd_flicker_sign: resistor flicker generators below zero | 0 | 0 of 277 | 0 of 277 | noise |
 | rppd_unit_flicker: one unit's flicker power at 10 Hz over thermal, less 1 | at least 0 | 50.6 | 36.7 (ff_hot) | rppd_unit |
 | supply_current: supplies and references less the load, code 512 | at most 500 uA | 350 uA | stated at tt only | current |
+| levelshift_powerup: shifters high of 209 after a 10 ms VDDA ramp, VDDD off, two samples | 0 | 0 | 0 (every corner) | levelshift_powerup |
+| por_release_high: highest release of 11 resets on that ramp | at most 2.6 V | 1.95 V | 1.99 V (ss_cold) | levelshift_powerup |
+| levelshift_hold: shifters of 209 that lose their state in 3 ms with VDDD off, two samples | 0 | 0 | 0 (every corner) | levelshift_hold |
+| slow_ramp_pin: pin at the end of the 10 ms ramp, VDDD off | 0.2 to 0.3 V | 0.255 V | see the sign-off run | startup_slow |
 
 The rows for the model, the logic bench and the flow have no bench yet and are listed in
 signoff/pending with every part not built yet. The noise and settling rows ask for the extracted
@@ -135,18 +159,27 @@ benches/measure.py, whose tests are in tests/ (`make test`).
 | accuracy | pin_error_16, pin_error_512, pin_error_1008 | operating points, 30 mismatch samples |
 | stability | phase_margin_10p, phase_margin_100p, phase_margin_sweep_10p, phase_margin_sweep_100p | loop gain between OUT and SENSE, five codes, two loads |
 | startup | startup, vddd_off_pin | VDDA ramp of 10 us with VDDD off, then VDDD |
-| startup_slow | startup_slow | VDDA ramp of 10 ms with VDDD off |
+| startup_slow | startup_slow, slow_ramp_pin | VDDA ramp of 10 ms with VDDD off |
+| levelshift_powerup | levelshift_powerup, por_release_high | 209 shifters under 11 resets, each device with its own mismatch, 10 ms VDDA ramp with VDDD off |
+| levelshift_hold | levelshift_hold | 209 shifters, half holding OUT high, VDDA up and VDDD off for 3 ms (deck written by benches/levelshift_hold.py) |
 | noise | noise_10k, noise_integrated, rppd_flicker_sign, rppd_flicker_found | .noise at code 512 |
 | current | supply_current | transient at code 512 |
 | rppd_unit | rppd_unit_flicker | .noise of one string unit in both orientations |
 
-Every bench sets nodesets for its first operating point: those of the register and decode are
-written by synth/synth.py into build/logic, and those of the level shifters, bias cell and buffer
-are in benches/common/core_nodeset.inc (`make logic` writes the copy for benches that drive
-dogtap). The kit's transistor models have no Newton limiting, and without a starting point an
-operating point of the whole DAC costs thousands of iterations. The benches solve with KLU, whose
-nodeset iterations cost a fraction of Sparse 1.3's, except the noise and rppd_unit benches, as
-ngspice has no noise analysis with KLU.
+Every bench sets nodesets for its first operating point. Those of the register and decode are
+written by synth/synth.py into build/logic, those of the level shifters and the reset follow the
+code in benches/common/core_nodeset.inc, and those of the bias cell and buffer are written by
+benches/buffer_nodeset.py from follower sweeps of their netlists at every locked corner, so that
+they follow any change of size (`make logic` writes all of them). The kit's transistor models
+have no Newton limiting, and without a starting point an operating point of the whole DAC costs
+thousands of iterations. The benches solve with KLU, whose nodeset iterations cost a fraction of
+Sparse 1.3's, except the noise and rppd_unit benches, as ngspice has no noise analysis with KLU.
+The reset and clock edges of the transient benches are given in four pieces each, so that the
+time step breaks at every quarter of an edge (doc/failures.rst, "The settle bench lost its time
+step at the reset edge").
+
+The crossings configuration, crossings/dogtap.toml, adds corners beyond the locked ones and is
+run by hand outside CI. Its runs are recorded in doc/crossings.rst.
 
 The design review of the plan is kept in doc/design_review.rst and the design failures met so far
 in doc/failures.rst.
