@@ -3,19 +3,16 @@
 PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all logic tables decks switch sizes test signoff check clean
+.PHONY: all logic tables decks crossings switch sizes test signoff check clean
 
 all: logic tables decks
 
-# register and decode to sg13g2_stdcell netlists, the bias and buffer nodesets from
-# follower sweeps, and the core nodesets of the benches that drive dogtap, where the
-# core sits one level further down
+# register and decode to sg13g2_stdcell netlists, and the core nodesets of the
+# benches that drive dogtap, where the core sits one level further down
 logic:
 	$(PYTHON) synth/synth.py
 	mkdir -p build/benches
-	$(PYTHON) benches/buffer_nodeset.py build/benches/buffer_nodeset.inc
-	(grep -v '^\.include' benches/common/core_nodeset.inc; \
-	    cat build/logic/dogtap_decode_nodeset.inc build/benches/buffer_nodeset.inc) \
+	(grep -v '^\.include' benches/common/core_nodeset.inc; cat build/logic/dogtap_decode_nodeset.inc) \
 	    | sed 's/v(xdut\./v(xdut.xcore./g' > build/benches/dogtap_nodeset.inc
 	$(PYTHON) benches/tree_nodeset.py xdut build/benches/core_tree_nodeset.inc
 	$(PYTHON) benches/tree_nodeset.py xdut.xcore build/benches/dogtap_tree_nodeset.inc
@@ -51,3 +48,18 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# transient benches at the crossings of crossings/dogtap.toml, outside CI
+# The shifter benches draw mismatch only with samples, so they run two.
+CROSSING_CORNERS := ss_cold_bcs
+CROSSING_BENCHES := function settle startup startup_slow current levelshift_powerup levelshift_hold
+JOBS ?= 6
+crossings: logic
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done \
+	    | xargs -P $(JOBS) -n 2 sh -c 'case $$0 in levelshift_*) samples="--samples 2";; *) samples="";; esac; \
+	        signoff sim crossings/dogtap.toml $$0 --corner $$1 $$samples --out build/crossings/$$0__$$1 \
+	        > build/crossings/$$0__$$1.log 2>&1; echo "$$0 at $$1: exit $$?"'
+	grep -h "^row " build/crossings/*.log
+

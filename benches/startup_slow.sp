@@ -1,8 +1,9 @@
 dogtap slow startup bench
 * VDDA ramps in 10 ms with VDDD off, and the pin is read before VDDD comes up
 
-* KLU solver: with Sparse 1.3 every nodeset iteration of a circuit this size costs about 0.2 s
-.option klu
+* Sparse 1.3, not KLU: the step across the power-on reset's release can fail its Newton
+* iteration, and under KLU the failed iterate went non-finite at ss_cold and 3.0 V, which
+* the kit's models never recover from. Sparse recovers with a shorter step.
 
 .include spice/dogtap_core.spice
 .include spice/tree_even.spice

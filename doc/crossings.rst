@@ -1,0 +1,132 @@
+Crossings
+=========
+
+The locked corners (tt, ss_cold, ff_hot) gate sign-off. Beyond them, crossings/dogtap.toml adds
+corners where the specification's ranges cross in other ways. It includes signoff/dogtap.toml, so
+every bench and row is the same, and it is run by hand outside CI with ``make crossings``, which
+runs every transient bench there. The shifter benches run two mismatch samples, since signoff
+draws mismatch only for rows with samples.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Passives (res, cap, hbt)
+     - Temperature
+     - VDDA
+     - VDDD
+   * - ss_cold_bcs
+     - ss
+     - bcs
+     - -40 C
+     - 3.0 V
+     - 1.08 V
+
+The other crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at
+3.0 V, slow and hot at 3.0 V, fast transistors with slow passives) are not in the configuration
+yet and were not run. They are listed in signoff/pending under crossings.
+
+Transient benches at ss_cold_bcs
+--------------------------------
+
+Each figure below comes from ``signoff sim crossings/dogtap.toml BENCH --corner ss_cold_bcs``
+(with ``--samples 2`` for the two shifter benches), run one bench at a time on 2026-12-23 on the
+circuit with the power-on reset, the reset and clock edges in four pieces, and the generated
+nodesets. These are the commands that ``make crossings`` runs. Every bench ran to its end, with
+no "timestep too small". The locked corners come from the CI run named below the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - ss_cold_bcs
+     - tt
+     - ss_cold
+     - ff_hot
+   * - function
+     - largest pin error (mV)
+     - at most 6
+     - 0.1105
+     - TT_FUNCTION
+     - SS_FUNCTION
+     - FF_FUNCTION
+   * - settle
+     - rise / fall (us)
+     - at most 2.5
+     - 0.876 / 0.683
+     - TT_SETTLE
+     - SS_SETTLE
+     - FF_SETTLE
+   * - startup
+     - summer bias ratio, 3.0 / 3.6 V
+     - 0.9 to 1.1
+     - 0.99953 / 0.99945
+     - TT_STARTUP
+     - SS_STARTUP
+     - FF_STARTUP
+   * - startup
+     - pin with VDDD off (V)
+     - 0.2 to 0.3
+     - 0.2557
+     - TT_PINOFF
+     - SS_PINOFF
+     - FF_PINOFF
+   * - startup_slow
+     - summer bias ratio, 3.0 / 3.6 V
+     - 0.9 to 1.1
+     - 0.99998 / 0.99999
+     - TT_SLOW
+     - SS_SLOW
+     - FF_SLOW
+   * - startup_slow
+     - pin after the 10 ms ramp (V)
+     - 0.2 to 0.3
+     - 0.2557
+     - TT_SLOWPIN
+     - SS_SLOWPIN
+     - FF_SLOWPIN
+   * - current
+     - supplies and references less the load (uA)
+     - at most 500 at tt
+     - 409.8
+     - TT_CURRENT
+     - not run
+     - not run
+   * - levelshift_powerup
+     - shifters high of 209, two samples
+     - 0
+     - 0, 0
+     - TT_POWERUP
+     - SS_POWERUP
+     - FF_POWERUP
+   * - levelshift_powerup
+     - release of 11 resets (V)
+     - highest at most 2.6
+     - 2.30 to 2.38
+     - TT_RELEASE
+     - SS_RELEASE
+     - FF_RELEASE
+   * - levelshift_hold
+     - shifters lost of 209, two samples
+     - 0
+     - 0, 0
+     - TT_HOLD
+     - SS_HOLD
+     - FF_HOLD
+
+Before the reset and clock edges were given in four pieces, the settle bench stopped at
+ss_cold_bcs at 201 ns, on the reset-release edge, while function, current, startup at 3.0 V and
+startup_slow at 3.0 V ran to their end (single-bench runs on the circuit before the power-on
+reset). The cause is in Design failures, "The settle bench lost its time step at the reset edge".
+
+Operating points of codes 200 to 247
+------------------------------------
+
+A scratch deck based on the dnl bench solved the operating points of codes 200 to 247 of
+dogtap_core one after the other with the generated nodesets (``signoff sim`` of that deck at tt on
+2026-12-23, on the circuit with the power-on reset). None took gmin stepping, and each converged
+in 19 to 32 Newton iterations. On the circuit before the reset the same deck gave 19 to 32 at tt
+and 18 to 38 at ss_cold_bcs, and with the typed nodesets code 200 at tt took 3,136 iterations.
