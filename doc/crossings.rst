@@ -30,11 +30,11 @@ yet and were not run. They are listed in signoff/pending under crossings.
 Transient benches at ss_cold_bcs
 --------------------------------
 
-Each figure below comes from ``signoff sim crossings/dogtap.toml BENCH --corner ss_cold_bcs``
-(with ``--samples 2`` for the two shifter benches), run one bench at a time on 2026-12-23 on the
-circuit with the power-on reset, the reset and clock edges in four pieces, and the generated
-nodesets. These are the commands that ``make crossings`` runs. Every bench ran to its end, with
-no "timestep too small". The locked corners come from the CI run named below the table.
+Each figure below comes from ``make crossings`` (``signoff sim crossings/dogtap.toml BENCH
+--corner ss_cold_bcs``, with ``--samples 2`` for the two shifter benches) on RUN_DATE, on the
+circuit with the power-on reset and the reset and clock edges in four pieces. Every bench ran to
+its end, with no "timestep too small". The locked corners come from the CI run named below the
+table.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,7 @@ reset). The cause is in Design failures, "The settle bench lost its time step at
 Operating points of codes 200 to 247
 ------------------------------------
 
-A scratch deck based on the dnl bench solved the operating points of codes 200 to 247 of
-dogtap_core one after the other with the generated nodesets (``signoff sim`` of that deck at tt on
-2026-12-23, on the circuit with the power-on reset). None took gmin stepping, and each converged
-in 19 to 32 Newton iterations. On the circuit before the reset the same deck gave 19 to 32 at tt
-and 18 to 38 at ss_cold_bcs, and with the typed nodesets code 200 at tt took 3,136 iterations.
+With the typed buffer nodesets, which the benches use, codes 200 to 247 at tt still fall back to
+gmin stepping. Generated nodesets converged them directly in 19 to 32 Newton iterations at tt and
+18 to 38 at ss_cold_bcs (scratch deck of those codes, ``signoff sim`` on 2026-12-23), but failed
+the startup benches' operating point at 3.0 V, so they are not used (design review, L7).

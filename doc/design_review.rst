@@ -158,12 +158,14 @@ part in it, who ran decks of one reset and 19 shifters to confirm each case (row
      - Codes 200 to 247 at tt fell back to dynamic gmin stepping (about 3,100 iterations),
        because the typed buffer nodesets put the nMOS pairs' tail and source nodes 0.14 V high.
      - minor
-     - benches/buffer_nodeset.py sweeps the bias cell and buffer as a follower at every locked
-       corner in make logic and writes the nodesets as curves of the output level. Codes 200 to
-       247 converged directly in 19 to 32 iterations at tt and in 18 to 38 at ss_cold_bcs
-       (scratch operating-point deck of those codes). No figure of dnl, accuracy, stability or
-       noise moved.
-     - every operating point of the benches
+     - Not mended. Nodesets written by make logic from follower sweeps of the bias cell and
+       buffer at every locked corner converged codes 200 to 247 directly in 19 to 32 iterations
+       at tt, on the circuit before and after the power-on reset (scratch operating-point deck of
+       those codes). With the reset in place, though, the on-state operating point of the
+       startup benches at 3.0 V failed at tt and ff_hot with them (gmin and source stepping
+       failed, CI run of 2026-12-23), while the typed nodesets converge there. The typed
+       nodesets stay until the generated ones converge at every corner and supply end.
+     - open in signoff/pending as nodesets_follow_circuit
    * - P1
      - With VDDA up and VDDD off, a shifter holding OUT high kept QB low only by the off current
        of its input pull-down, against the reset pMOS and the pull-ups. Without keepers, 2 of

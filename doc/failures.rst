@@ -150,10 +150,23 @@ ngspice breaks the step at every quarter of an edge.
 Codes near 0.8 V fell back to gmin stepping
 -------------------------------------------
 
-At tt, codes 200 to 247 took dynamic gmin stepping, about 3,100 iterations each. The buffer
-nodesets had been typed from earlier runs through three output levels, and they set the nMOS
-pairs' tail and source nodes 0.14 V high where the pairs start to conduct. Removing them did not
-help (code 200 still took 3,135 iterations). make logic now sweeps the bias cell and buffer as a
+At tt, codes 200 to 247 take dynamic gmin stepping, about 3,100 iterations each. The buffer
+nodesets were typed from earlier runs through three output levels, and they set the nMOS pairs'
+tail and source nodes 0.14 V high where the pairs start to conduct. Removing them did not help
+(code 200 still took 3,135 iterations). A script that sweeps the bias cell and buffer as a
 follower at every locked corner and writes the nodesets as curves of the output level, blended
-by vddd, the one parameter that sets the corners apart in a deck. Those codes converge directly in
-19 to 38 iterations at tt and ss_cold_bcs.
+by vddd, converged those codes directly in 19 to 32 iterations at tt. On the circuit with the
+power-on reset, the same nodesets left the on-state operating point of the startup benches at
+3.0 V without a solution at tt and ff_hot, where dynamic gmin, true gmin and source stepping all
+failed (first CI run with the reset). The typed nodesets converge there, so they stay, and the
+generated ones wait until they converge at every corner and supply end.
+
+The slow ramp lost its step at the reset's release
+--------------------------------------------------
+
+In the first CI run with the power-on reset, startup_slow at ss_cold and 3.0 V stopped with
+"timestep too small" at REFH 6.55 ms into the ramp, where VDDA passes the reset's release level.
+The release is a regenerative edge a few nanoseconds long inside a ramp of milliseconds, and the
+Newton iteration of the step across it failed. Under KLU the failed iterate went non-finite, as
+at the reset edge of the settle bench. startup_slow now solves with Sparse 1.3, which recovered
+with a shorter step and ran to its end there (single-bench run, bias ratio 0.99998, pin 0.2548 V).
