@@ -7,12 +7,15 @@ CORNERS := tt ss_cold ff_hot
 
 all: logic tables decks
 
-# register and decode to sg13g2_stdcell netlists, and the core nodesets of the
-# benches that drive dogtap, where the core sits one level further down
+# register and decode to sg13g2_stdcell netlists, the bias and buffer nodesets from
+# follower sweeps, and the core nodesets of the benches that drive dogtap, where the
+# core sits one level further down
 logic:
 	$(PYTHON) synth/synth.py
 	mkdir -p build/benches
-	(grep -v '^\.include' benches/common/core_nodeset.inc; cat build/logic/dogtap_decode_nodeset.inc) \
+	$(PYTHON) benches/buffer_nodeset.py build/benches/buffer_nodeset.inc
+	(grep -v '^\.include' benches/common/core_nodeset.inc; \
+	    cat build/logic/dogtap_decode_nodeset.inc build/benches/buffer_nodeset.inc) \
 	    | sed 's/v(xdut\./v(xdut.xcore./g' > build/benches/dogtap_nodeset.inc
 	$(PYTHON) benches/tree_nodeset.py xdut build/benches/core_tree_nodeset.inc
 	$(PYTHON) benches/tree_nodeset.py xdut.xcore build/benches/dogtap_tree_nodeset.inc
@@ -49,10 +52,11 @@ check: test signoff
 clean:
 	rm -rf build
 
-# transient benches at the crossings of crossings/dogtap.toml, outside CI
+# transient benches and the operating points of codes 200 to 247 at the crossings of
+# crossings/dogtap.toml, outside CI
 # The shifter benches draw mismatch only with samples, so they run two.
 CROSSING_CORNERS := ss_cold_bcs
-CROSSING_BENCHES := function settle startup startup_slow current levelshift_powerup levelshift_hold
+CROSSING_BENCHES := function settle startup startup_slow current levelshift_powerup levelshift_hold op_codes
 JOBS ?= 6
 crossings: logic
 	rm -rf build/crossings

@@ -264,12 +264,60 @@ def main_stability(folder):
         print(f"pm_sweep_{load}p_deg = {sweep:.2f}")
 
 
-MODES = {"stability": main_stability, "dnl": main_dnl, "settle": main_settle, "noise": main_noise}
+def operating_points(path):
+    """Each code's new iterations and whether it left direct Newton iteration.
+
+    The log holds 'op begin CODE', ngspice's notes, 'Total iterations = N' (counted afresh
+    after the reset before each point) and 'op end CODE VOLTS' for each operating point,
+    in order.
+    """
+    found, code, notes, iterations = [], None, [], None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if line.startswith("op begin"):
+            if code is not None:
+                raise MeasureError(f"code {code} has no end")
+            code, notes, iterations = int(words[2]), [], None
+        elif "stepping" in line.lower() and code is not None:
+            notes.append(line.strip())
+        elif line.startswith("Total iterations ="):
+            if code is None:
+                raise MeasureError("iterations outside an operating point")
+            try:
+                iterations = int(words[3])
+            except (IndexError, ValueError) as error:
+                raise MeasureError(f"unreadable line: {line!r}") from error
+        elif line.startswith("op end"):
+            if code is None or len(words) != 4 or words[2] != str(code):
+                raise MeasureError(f"unmatched line: {line!r}")
+            if iterations is None:
+                raise MeasureError(f"code {code} has no iteration count")
+            try:
+                _finite([float(words[3])], f"pin at code {code}")
+            except ValueError as error:
+                raise MeasureError(f"unreadable line: {line!r}") from error
+            found.append((code, iterations, any("starting" in note.lower() for note in notes)))
+            code = None
+    if code is not None or not found:
+        raise MeasureError("no complete operating point in the log")
+    return found
+
+
+def main_ops(folder):
+    found = operating_points(folder / "run.log")
+    stepped = [code for code, _, stepping in found if stepping]
+    print("codes stepped: " + (" ".join(str(code) for code in stepped) or "none"))
+    print(f"op_codes = {len(found)}")
+    print(f"op_stepped_codes = {len(stepped)}")
+    print(f"op_iterations_max = {max(iterations for _, iterations, _ in found)}")
+
+
+MODES = {"stability": main_stability, "ops": main_ops, "dnl": main_dnl, "settle": main_settle, "noise": main_noise}
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
-        print("usage: measure.py dnl|settle|noise|stability   (reads $SIGNOFF_DIR or the current folder)")
+        print("usage: measure.py dnl|settle|noise|stability|ops   (reads $SIGNOFF_DIR or the current folder)")
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:

@@ -125,7 +125,31 @@ reset). The cause is in Design failures, "The settle bench lost its time step at
 Operating points of codes 200 to 247
 ------------------------------------
 
-With the typed buffer nodesets, which the benches use, codes 200 to 247 at tt still fall back to
-gmin stepping. Generated nodesets converged them directly in 19 to 32 Newton iterations at tt and
-18 to 38 at ss_cold_bcs (scratch deck of those codes, ``signoff sim`` on 2026-12-23), but failed
-the startup benches' operating point at 3.0 V, so they are not used (design review, L7).
+The bench op_codes of crossings/dogtap.toml solves the operating point of each code from 200
+to 247 from the nodesets alone, as every static bench starts, and ``measure.py ops`` counts the
+codes that left direct Newton iteration. With the nodesets that make logic writes from follower
+sweeps (single-bench runs, ``signoff sim crossings/dogtap.toml op_codes --corner CORNER``,
+2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Took gmin or source stepping
+     - Newton iterations
+   * - tt
+     - 48
+     - none
+     - 19 to 32
+   * - ss_cold
+     - 48
+     - none
+     - 17 to 24
+   * - ff_hot
+     - 48
+     - none
+     - 27 to 65
+
+With the typed nodesets that these replace, every one of those codes at tt fell back to dynamic
+gmin stepping, about 3,100 iterations each (design review, L7).

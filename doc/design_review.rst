@@ -158,14 +158,16 @@ part in it, who ran decks of one reset and 19 shifters to confirm each case (row
      - Codes 200 to 247 at tt fell back to dynamic gmin stepping (about 3,100 iterations),
        because the typed buffer nodesets put the nMOS pairs' tail and source nodes 0.14 V high.
      - minor
-     - Not mended. Nodesets written by make logic from follower sweeps of the bias cell and
-       buffer at every locked corner converged codes 200 to 247 directly in 19 to 32 iterations
-       at tt, on the circuit before and after the power-on reset (scratch operating-point deck of
-       those codes). With the reset in place, though, the on-state operating point of the
-       startup benches at 3.0 V failed at tt and ff_hot with them (gmin and source stepping
-       failed, CI run of 2026-12-23), while the typed nodesets converge there. The typed
-       nodesets stay until the generated ones converge at every corner and supply end.
-     - open in signoff/pending as nodesets_follow_circuit
+     - benches/buffer_nodeset.py, run by make logic, sweeps the bias cell and buffer as a
+       follower at every locked corner and at 3.0, 3.3 and 3.6 V, and writes each node as a
+       curve of the output level. The deck blends the corners by vddd and the supplies by vdd;
+       no buffer or bias value is typed any more, so a change of size changes the nodesets at
+       the next build. A first version swept each corner at its own supply only and left the
+       startup benches' on-state operating point at 3.0 V at tt and ff_hot without a solution
+       (Design failures, "Codes near 0.8 V fell back to gmin stepping").
+     - bench op_codes of crossings/dogtap.toml: codes 200 to 247 converged directly at tt,
+       ss_cold and ff_hot, none took gmin stepping (Crossings, "Operating points of codes 200
+       to 247"); every bench of the CI run starts from these nodesets
    * - P1
      - With VDDA up and VDDD off, a shifter holding OUT high kept QB low only by the off current
        of its input pull-down, against the reset pMOS and the pull-ups. Without keepers, 2 of

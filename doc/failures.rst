@@ -150,7 +150,7 @@ ngspice breaks the step at every quarter of an edge.
 Codes near 0.8 V fell back to gmin stepping
 -------------------------------------------
 
-At tt, codes 200 to 247 take dynamic gmin stepping, about 3,100 iterations each. The buffer
+At tt, codes 200 to 247 took dynamic gmin stepping, about 3,100 iterations each. The buffer
 nodesets were typed from earlier runs through three output levels, and they set the nMOS pairs'
 tail and source nodes 0.14 V high where the pairs start to conduct. Removing them did not help
 (code 200 still took 3,135 iterations). A script that sweeps the bias cell and buffer as a
@@ -158,8 +158,12 @@ follower at every locked corner and writes the nodesets as curves of the output 
 by vddd, converged those codes directly in 19 to 32 iterations at tt. On the circuit with the
 power-on reset, the same nodesets left the on-state operating point of the startup benches at
 3.0 V without a solution at tt and ff_hot, where dynamic gmin, true gmin and source stepping all
-failed (first CI run with the reset). The typed nodesets converge there, so they stay, and the
-generated ones wait until they converge at every corner and supply end.
+failed (first CI run with the reset). Each corner had been swept at its own VDDA alone, so at
+3.0 V the tt and ff_hot curves, written from VDDA down, put the nodes that follow the output
+level on the VDDA side (the pMOS pairs' tails and sources) 0.3 and 0.6 V from where they
+settle. The script now sweeps every corner at 3.0, 3.3 and 3.6 V and the
+deck interpolates in vdd; the startup bench at 3.0 V then converged at tt and ff_hot, and codes
+200 to 247 converged directly at every locked corner.
 
 The slow ramp lost its step at the reset's release
 --------------------------------------------------

@@ -257,5 +257,31 @@ class StabilityTest(unittest.TestCase):
         self.assertIn("pm_sweep_100p_deg = 49.50", out)
 
 
+class OperatingPointsTest(unittest.TestCase):
+
+    def test_counts(self):
+        print("ops: iterations per code, and the code that took gmin stepping")
+        found = measure.operating_points(CASES / "ops_stepped.log")
+        self.assertEqual(found, [(200, 20, False), (201, 3105, True), (202, 27, False)])
+
+    def test_bad_logs_fail(self):
+        for case in ("ops_unfinished.log", "ops_garbled.log", "ops_swapped.log", "ops_nocount.log"):
+            print(f"ops: {case} is refused")
+            with self.assertRaises(measure.MeasureError):
+                measure.operating_points(CASES / case)
+            code, out = run_cli("ops", {"run.log": case})
+            self.assertNotEqual(code, 0)
+            self.assertNotIn("op_stepped_codes =", out)
+
+    def test_command_line(self):
+        print("ops: command line on a good log")
+        code, out = run_cli("ops", {"run.log": "ops_stepped.log"})
+        self.assertEqual(code, 0, out)
+        self.assertIn("codes stepped: 201", out)
+        self.assertIn("op_codes = 3", out)
+        self.assertIn("op_stepped_codes = 1", out)
+        self.assertIn("op_iterations_max = 3105", out)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=1)

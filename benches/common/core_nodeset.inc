@@ -58,72 +58,11 @@
 .nodeset v(xdut.xlss3.inb)={vddd * (1 - sel(code, 3))} v(xdut.xlss3.q)={vdd * sel(code, 3)} v(xdut.xlss3.qb)={vdd * (1 - sel(code, 3))}
 .include build/logic/dogtap_decode_nodeset.inc
 
-* bias cell and buffer near their operating points, for the same reason
-* The values come from converged operating points at tt and at ss_cold. slow is 1
-* at 3.0 V and 0 from 3.3 V up, where the typical values served at ff_hot too.
-.param slow={max(0, min(1, (3.3 - vdd) / 0.3))}
-.nodeset v(xdut.ibn)={0.7500 + slow * 0.0869}
-.nodeset v(xdut.ibp)={vdd - (0.7924 + slow * 0.1087)}
-.nodeset v(xdut.xbias.pg)={vdd - (1.1564 + slow * 0.0671)}
-.nodeset v(xdut.xbias.d)={vdd - (1.2203 - slow * 0.4567)}
-.nodeset v(xdut.xbias.g)={0.9383 + slow * 0.0756}
-.nodeset v(xdut.xbias.ng)={1.1406 + slow * 0.0580}
-.nodeset v(xdut.xbias.pf)={vdd - (1.1564 + slow * 0.0671)}
-.nodeset v(xdut.xbias.nf)={1.1406 + slow * 0.0580}
-.nodeset v(xdut.xbias.su)={0.0267 - slow * 0.0080}
-.nodeset v(xdut.xbias.sub)={vdd}
-.nodeset v(xdut.xbias.byn)={0.0}
-.nodeset v(xdut.xbias.byp)={vdd}
-.nodeset v(xdut.xbias.pu1)={vdd - (0.2546 - slow * 0.0424)}
-.nodeset v(xdut.xbias.pu2)={vdd - (0.5571 - slow * 0.0930)}
-.nodeset v(xdut.xbias.pu3)={vdd - (0.9510 - slow * 0.1587)}
-.nodeset v(xdut.xbuf.xsummer.ap)={vdd - (1.8693 + slow * 0.2622)}
-.nodeset v(xdut.xbuf.xsummer.an)={1.6970 + slow * 0.1688}
-.nodeset v(xdut.xbuf.xsummer.cp)={vdd - (1.2384 + slow * 0.0537)}
-.nodeset v(xdut.xbuf.xsummer.cn)={1.2186 + slow * 0.0493}
-.nodeset v(xdut.xbuf.xsummer.bf)={0.8939 + slow * 0.0791}
-.nodeset v(xdut.xbuf.xsummer.rp)={vdd - (0.7556 + slow * 0.1146)}
-.nodeset v(xdut.xbuf.xsummer.rn)={0.7420 + slow * 0.0777}
-
-* buffer nodes that follow the output level, through their values at 0.3, 1.5 and 2.7 V
+* bias cell and buffer along the output level, written by make logic
+* The curves come from follower sweeps of the netlists at every locked corner and at 3.0,
+* 3.3 and 3.6 V, so that they follow any change of size. Values typed from one run set the
+* nMOS pair's tail 0.14 V high where the pair starts to conduct (0.74 to 0.86 V out), and
+* those codes fell back to gmin stepping.
 .param vtarget={0.25 + code * 2.5 / 1024}
-.func pwl3(v, low, middle, high) {v < 1.5 ? middle + (middle - low) * (v - 1.5) / 1.2 : middle + (high - middle) * (v - 1.5) / 1.2}
 .nodeset v(out)={vtarget} v(xdut.ref0)={vtarget} v(xdut.ref1)={vtarget}
-.nodeset v(xdut.xbuf.gp)={vdd - pwl3(vtarget, 0.7536 + slow * 0.1108, 0.8210 + slow * 0.1067, 0.8605 + slow * 0.1109)}
-.nodeset v(xdut.xbuf.zp)={vdd - pwl3(vtarget, 0.7536 + slow * 0.1108, 0.8210 + slow * 0.1067, 0.8605 + slow * 0.1109)}
-.nodeset v(xdut.xbuf.gn)={pwl3(vtarget, 0.7443 + slow * 0.0740, 0.6958 + slow * 0.0745, 0.6035 + slow * 0.0800)}
-.nodeset v(xdut.xbuf.zn)={pwl3(vtarget, 0.7443 + slow * 0.0740, 0.6958 + slow * 0.0745, 0.6035 + slow * 0.0800)}
-.nodeset v(xdut.xbuf.xsummer.ml)={vdd - pwl3(vtarget, 0.8720 + slow * 0.1000, 0.9702 + slow * 0.0873, 1.0464 + slow * 0.0803)}
-.nodeset v(xdut.xbuf.xsummer.nl)={pwl3(vtarget, 0.6834 + slow * 0.0764, 0.6761 + slow * 0.0768, 0.5971 + slow * 0.0819)}
-.nodeset v(xdut.xbuf.ftl)={vdd - pwl3(vtarget, 0.3609 - slow * 0.0443, 0.3606 - slow * 0.0446, 0.3164 - slow * 0.0412)}
-.nodeset v(xdut.xbuf.ftr)={vdd - pwl3(vtarget, 0.3602 - slow * 0.0436, 0.3598 - slow * 0.0438, 0.3154 - slow * 0.0402)}
-.nodeset v(xdut.xbuf.fbl)={pwl3(vtarget, 0.3727 - slow * 0.0249, 0.3717 - slow * 0.0251, 0.3204 - slow * 0.0208)}
-.nodeset v(xdut.xbuf.fbr)={pwl3(vtarget, 0.3736 - slow * 0.0258, 0.3720 - slow * 0.0254, 0.3206 - slow * 0.0210)}
-.nodeset v(xdut.xbuf.xstage0.input)={vtarget}
-.nodeset v(xdut.xbuf.xstage0.tn)={pwl3(vtarget, 0.0000, 0.4598 - slow * 0.0787, 1.4309 - slow * 0.0843)}
-.nodeset v(xdut.xbuf.xstage0.tp)={vdd - pwl3(vtarget, 1.9852 - slow * 0.4211, 0.7873 - slow * 0.4199, 0.0018 - slow * 0.0018)}
-.nodeset v(xdut.xbuf.xstage0.sn1)={pwl3(vtarget, 0.0000, 0.6046 - slow * 0.0701, 1.5834 - slow * 0.0734)}
-.nodeset v(xdut.xbuf.xstage0.sn2)={pwl3(vtarget, 0.0000, 0.6046 - slow * 0.0701, 1.5834 - slow * 0.0734)}
-.nodeset v(xdut.xbuf.xstage0.sp1)={vdd - pwl3(vtarget, 2.1887 - slow * 0.4062, 0.9858 - slow * 0.4065, 0.0072 - slow * 0.0072)}
-.nodeset v(xdut.xbuf.xstage0.sp2)={vdd - pwl3(vtarget, 2.1887 - slow * 0.4062, 0.9858 - slow * 0.4065, 0.0072 - slow * 0.0072)}
-.nodeset v(xdut.xbuf.xstage1.input)={vtarget}
-.nodeset v(xdut.xbuf.xstage1.tn)={pwl3(vtarget, 0.0000, 0.4598 - slow * 0.0787, 1.4309 - slow * 0.0843)}
-.nodeset v(xdut.xbuf.xstage1.tp)={vdd - pwl3(vtarget, 1.9852 - slow * 0.4211, 0.7873 - slow * 0.4199, 0.0018 - slow * 0.0018)}
-.nodeset v(xdut.xbuf.xstage1.sn1)={pwl3(vtarget, 0.0000, 0.6046 - slow * 0.0701, 1.5834 - slow * 0.0734)}
-.nodeset v(xdut.xbuf.xstage1.sn2)={pwl3(vtarget, 0.0000, 0.6046 - slow * 0.0701, 1.5834 - slow * 0.0734)}
-.nodeset v(xdut.xbuf.xstage1.sp1)={vdd - pwl3(vtarget, 2.1887 - slow * 0.4062, 0.9858 - slow * 0.4065, 0.0072 - slow * 0.0072)}
-.nodeset v(xdut.xbuf.xstage1.sp2)={vdd - pwl3(vtarget, 2.1887 - slow * 0.4062, 0.9858 - slow * 0.4065, 0.0072 - slow * 0.0072)}
-.nodeset v(xdut.xbuf.xstage2.input)={vtarget}
-.nodeset v(xdut.xbuf.xstage2.tn)={pwl3(vtarget, 0.0000, 0.4598 - slow * 0.0787, 1.4309 - slow * 0.0843)}
-.nodeset v(xdut.xbuf.xstage2.tp)={vdd - pwl3(vtarget, 1.9852 - slow * 0.4211, 0.7873 - slow * 0.4199, 0.0018 - slow * 0.0018)}
-.nodeset v(xdut.xbuf.xstage2.sn1)={pwl3(vtarget, 0.0000, 0.6046 - slow * 0.0701, 1.5834 - slow * 0.0734)}
-.nodeset v(xdut.xbuf.xstage2.sn2)={pwl3(vtarget, 0.0000, 0.6046 - slow * 0.0701, 1.5834 - slow * 0.0734)}
-.nodeset v(xdut.xbuf.xstage2.sp1)={vdd - pwl3(vtarget, 2.1887 - slow * 0.4062, 0.9858 - slow * 0.4065, 0.0072 - slow * 0.0072)}
-.nodeset v(xdut.xbuf.xstage2.sp2)={vdd - pwl3(vtarget, 2.1887 - slow * 0.4062, 0.9858 - slow * 0.4065, 0.0072 - slow * 0.0072)}
-.nodeset v(xdut.xbuf.xstage3.input)={vtarget}
-.nodeset v(xdut.xbuf.xstage3.tn)={pwl3(vtarget, 0.0000, 0.4598 - slow * 0.0787, 1.4309 - slow * 0.0843)}
-.nodeset v(xdut.xbuf.xstage3.tp)={vdd - pwl3(vtarget, 1.9852 - slow * 0.4211, 0.7873 - slow * 0.4199, 0.0018 - slow * 0.0018)}
-.nodeset v(xdut.xbuf.xstage3.sn1)={pwl3(vtarget, 0.0000, 0.6046 - slow * 0.0701, 1.5834 - slow * 0.0734)}
-.nodeset v(xdut.xbuf.xstage3.sn2)={pwl3(vtarget, 0.0000, 0.6046 - slow * 0.0701, 1.5834 - slow * 0.0734)}
-.nodeset v(xdut.xbuf.xstage3.sp1)={vdd - pwl3(vtarget, 2.1887 - slow * 0.4062, 0.9858 - slow * 0.4065, 0.0072 - slow * 0.0072)}
-.nodeset v(xdut.xbuf.xstage3.sp2)={vdd - pwl3(vtarget, 2.1887 - slow * 0.4062, 0.9858 - slow * 0.4065, 0.0072 - slow * 0.0072)}
+.include build/benches/buffer_nodeset.inc

@@ -167,19 +167,22 @@ benches/measure.py, whose tests are in tests/ (`make test`).
 | rppd_unit | rppd_unit_flicker | .noise of one string unit in both orientations |
 
 Every bench sets nodesets for its first operating point: those of the register and decode are
-written by synth/synth.py into build/logic, and those of the level shifters, reset, bias cell and
-buffer are in benches/common/core_nodeset.inc (`make logic` writes the copy for benches that drive
-dogtap). The kit's transistor models have no Newton limiting, and without a starting point an
-operating point of the whole DAC costs thousands of iterations. The benches solve with KLU, whose
-nodeset iterations cost a fraction of Sparse 1.3's, except the noise and rppd_unit benches, as
+written by synth/synth.py into build/logic, those of the level shifters and reset follow the code
+in benches/common/core_nodeset.inc, and those of the bias cell and buffer are written by
+benches/buffer_nodeset.py from follower sweeps at every locked corner and at 3.0, 3.3 and 3.6 V
+(`make logic` runs both and writes the copy for benches that drive dogtap). The kit's
+transistor models have no Newton limiting, and without a starting point an operating point of
+the whole DAC costs thousands of iterations. The benches solve with KLU, whose nodeset
+iterations cost a fraction of Sparse 1.3's, except the noise and rppd_unit benches, as
 ngspice has no noise analysis with KLU, and startup_slow, whose step across the reset's release
 recovers only under Sparse (doc/failures.rst).
 The reset and clock edges of the transient benches are given in four pieces each, so that the
 time step breaks at every quarter of an edge (doc/failures.rst, "The settle bench lost its time
 step at the reset edge").
 
-The crossings configuration, crossings/dogtap.toml, adds corners beyond the locked ones and is
-run by hand outside CI. Its runs are recorded in doc/crossings.rst.
+The crossings configuration, crossings/dogtap.toml, adds corners beyond the locked ones and the
+bench op_codes (the operating points of codes 200 to 247 from the nodesets alone), and is run by
+hand outside CI. Its runs are recorded in doc/crossings.rst.
 
 The design review of the plan is kept in doc/design_review.rst and the design failures met so far
 in doc/failures.rst.
