@@ -1,9 +1,8 @@
 dogtap slow startup bench
 * VDDA ramps in 10 ms with VDDD off, and the pin is read before VDDD comes up
 
-* Sparse 1.3, not KLU: the step across the power-on reset's release can fail its Newton
-* iteration, and under KLU the failed iterate went non-finite at ss_cold and 3.0 V, which
-* the kit's models never recover from. Sparse recovers with a shorter step.
+* KLU solver: with Sparse 1.3 every nodeset iteration of a circuit this size costs about 0.2 s
+.option klu
 
 .include spice/dogtap_core.spice
 .include spice/tree_even.spice
@@ -29,11 +28,15 @@ set bias_on_value = "$&bias_on"
 * slow ramp
 * The truncation tolerance is tightened, because otherwise the time step
 * collapses at the string's top node near VDDA = 0.5 V.
+* The step is held to 2 us, as in the levelshift_powerup bench: the power-on reset's
+* release is a regenerative edge of a few nanoseconds, and a step of up to 20 us ran into
+* it, failed Newton and lost the run ("timestep too small", tt and ss_cold at 3.0 V) or
+* landed a level shifter latch in its other state (pin at 1.5 V, ss_cold_bcs at 3.0 V).
 * The run ends before VDDD comes up.
 alterparam on = 0
 reset
 save v(out) @n.xdut.xbuf.xsummer.xmbl.nsg13_hv_nmos[ids]
-tran 1u 10.051m 0 20u
+tran 1u 10.051m 0 2u
 meas tran bias_slow find @n.xdut.xbuf.xsummer.xmbl.nsg13_hv_nmos[ids] at=10.05m
 meas tran pin_slow find v(out) at=10.05m
 let ratio_slow = bias_slow / $bias_on_value

@@ -152,7 +152,10 @@ part in it, who ran decks of one reset and 19 shifters to confirm each case (row
        edge and Newton failed on it. Under KLU the failed iterate went non-finite and the kit's
        OSDI models, which restart from the last iterate, never recovered. The reset and clock
        edges are now given in four pieces, so that ngspice breaks the step at every quarter of
-       an edge. Tolerances, solver and maximum step are unchanged.
+       an edge. Tolerances and solver are unchanged. The power-on reset added an edge of the
+       same kind inside the 10 ms ramps: its release. A step of up to 20 us ran into it and
+       stopped startup_slow at tt and ss_cold at 3.0 V, or latched a shifter high at
+       ss_cold_bcs; startup_slow and levelshift_powerup now hold their step to 2 us.
      - every transient bench at ss_cold_bcs in the crossings configuration (table in Crossings)
    * - L7
      - Codes 200 to 247 at tt fell back to dynamic gmin stepping (about 3,100 iterations),

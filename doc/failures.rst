@@ -172,5 +172,14 @@ In the first CI run with the power-on reset, startup_slow at ss_cold and 3.0 V s
 "timestep too small" at REFH 6.55 ms into the ramp, where VDDA passes the reset's release level.
 The release is a regenerative edge a few nanoseconds long inside a ramp of milliseconds, and the
 Newton iteration of the step across it failed. Under KLU the failed iterate went non-finite, as
-at the reset edge of the settle bench. startup_slow now solves with Sparse 1.3, which recovered
+at the reset edge of the settle bench. startup_slow was first moved to Sparse 1.3, which recovered
 with a shorter step and ran to its end there (single-bench run, bias ratio 0.99998, pin 0.2548 V).
+That was the one corner's cure: in the next CI run (on the typed nodesets) Sparse stopped the same
+way at tt and at ss_cold, both at 3.0 V (6.39 and 6.55 ms), and at ss_cold_bcs and 3.0 V it ran
+to its end with one shifter latched high, the pin at 1.5 V instead of 0.256 V (make crossings,
+2026-12-23). The levelshift_powerup bench had met the same edge first: there a step of 10 us ran
+into the onset of the release and Newton landed latches in their other state, and a 2 us limit
+cured it. The cause is the step that enters the release: up to 20 us, against an edge of a few
+nanoseconds. startup_slow now holds its step to 2 us, on KLU again; it ran to its end with the
+pin at 0.2552 V (tt), 0.2548 V (ss_cold) and 0.2557 V (ss_cold_bcs), all at 3.0 V (single-bench
+runs, about 140 s each).

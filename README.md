@@ -173,9 +173,10 @@ benches/buffer_nodeset.py from follower sweeps at every locked corner and at 3.0
 (`make logic` runs both and writes the copy for benches that drive dogtap). The kit's
 transistor models have no Newton limiting, and without a starting point an operating point of
 the whole DAC costs thousands of iterations. The benches solve with KLU, whose nodeset
-iterations cost a fraction of Sparse 1.3's, except the noise and rppd_unit benches, as
-ngspice has no noise analysis with KLU, and startup_slow, whose step across the reset's release
-recovers only under Sparse (doc/failures.rst).
+iterations cost a fraction of Sparse 1.3's, except the noise and rppd_unit benches, as ngspice
+has no noise analysis with KLU. The two 10 ms ramps (startup_slow, levelshift_powerup) hold their
+time step to 2 us, so that the step across the power-on reset's release stays a few nanoseconds
+(Design failures, "The slow ramp lost its step at the reset's release").
 The reset and clock edges of the transient benches are given in four pieces each, so that the
 time step breaks at every quarter of an edge (doc/failures.rst, "The settle bench lost its time
 step at the reset edge").
