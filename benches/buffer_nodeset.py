@@ -130,20 +130,28 @@ def curve(points):
     return " ".join(terms)
 
 
-def supply_weights():
-    """Linear interpolation in vdd between the swept supplies, flat beyond them."""
-    found = {}
-    for index, supply in enumerate(SUPPLIES):
+def hats(variable, points):
+    """Weights of linear interpolation in a variable between points, flat beyond the ends.
+
+    Each weight is 1 at its own point and 0 at its neighbours, so the weights sum to 1.
+    """
+    found = []
+    for index, point in enumerate(points):
         rise = fall = None
         if index > 0:
-            rise = f"(vdd - {SUPPLIES[index - 1]}) / {supply - SUPPLIES[index - 1]:.4f}"
-        if index < len(SUPPLIES) - 1:
-            fall = f"({SUPPLIES[index + 1]} - vdd) / {SUPPLIES[index + 1] - supply:.4f}"
+            rise = f"({variable} - {points[index - 1]}) / {point - points[index - 1]:.4f}"
+        if index < len(points) - 1:
+            fall = f"({points[index + 1]} - {variable}) / {points[index + 1] - point:.4f}"
         if rise and fall:
-            found[supply] = f"max(0, min({rise}, {fall}))"
+            found.append(f"max(0, min({rise}, {fall}))")
         else:
-            found[supply] = f"max(0, min(1, {rise or fall}))"
+            found.append(f"max(0, min(1, {rise or fall}))")
     return found
+
+
+def supply_weights():
+    """Linear interpolation in vdd between the swept supplies."""
+    return dict(zip(SUPPLIES, hats("vdd", SUPPLIES)))
 
 
 def weights(corners):
@@ -152,18 +160,7 @@ def weights(corners):
     supply = [kit.CORNERS[name]["vddd"] for name in order]
     if len(set(supply)) != len(supply):
         sys.exit("two corners share a vddd, so the blend can't tell them apart")
-    blends = {}
-    for index, name in enumerate(order):
-        rise = fall = None
-        if index > 0:
-            rise = f"(vddd - {supply[index - 1]}) / {supply[index] - supply[index - 1]:.4f}"
-        if index < len(order) - 1:
-            fall = f"({supply[index + 1]} - vddd) / {supply[index + 1] - supply[index]:.4f}"
-        if rise and fall:
-            blends[name] = f"max(0, min({rise}, {fall}))"
-        else:
-            blends[name] = f"max(0, min(1, {rise or fall}))"
-    return blends
+    return dict(zip(order, hats("vddd", supply)))
 
 
 def main():

@@ -86,24 +86,23 @@ shifters of the part go the same way.
 
 ## Results
 
-Figures from the whole sign-off run `signoff run signoff/dogtap.toml` of 2026-12-22 (in `.ci/run`
-on a clean clone, 8 min 49 s on 8 cores), on the schematics with estimated wire loads. Typical is
-tt (27 C, VDDA 3.3 V, VDDD 1.2 V); the worst is the least favourable of tt, ss_cold (-40 C,
-3.0 V) and ff_hot (105 C, 3.6 V), with the corner named. Nothing here is extracted yet, and no
-figure comes from the model. The rows of the power-on reset and the level shifters
-(levelshift_powerup, por_release_high, levelshift_hold, slow_ramp_pin) come from single-bench
-runs of `signoff sim` on 2026-12-23 and are held by the CI run.
+Figures from the whole sign-off run `signoff run signoff/dogtap.toml` of 2026-12-23 (in `.ci/run`
+on a clean clone of commit e810b6f, 16 min 24 s on 8 cores), on the schematics with estimated
+wire loads. Typical is tt (27 C, VDDA 3.3 V, VDDD 1.2 V); the worst is the least favourable of
+tt, ss_cold (-40 C, 3.0 V) and ff_hot (105 C, 3.6 V), with the corner named. Nothing here is
+extracted yet, and no figure comes from the model. Figures at the slow, cold crossing with
+fast passives are in doc/crossings.rst.
 
 | Row | Limit | Typical | Worst corner | Bench |
 |---|---|---|---|---|
 | function_tt, function: largest pin error, seven codes through the register | at most 6 mV | 0.09 mV | 0.09 mV (tt) | function |
 | settle_rise: 0 to 1023, 0.5 LSB at the load | at most 2.5 us | 1.08 us | 1.36 us (ss_cold) | settle |
-| settle_fall: 1023 to 0, 0.5 LSB at the load | at most 2.5 us | 0.87 us | 1.12 us (ss_cold) | settle |
-| dnl: step-by-step, three intervals | at most 0.5 LSB | 0.008 LSB | 0.008 LSB (tt) | dnl |
-| monotonic: smallest step | at least 0 | 0.995 LSB | 0.995 LSB (tt) | dnl |
-| pin_error_16: mean and 3 sigma, 30 samples | within 6 mV | -2.59 to 2.29 mV | -2.84 mV (ss_cold) | accuracy |
-| pin_error_512 | within 6 mV | -2.19 to 1.62 mV | -2.34 mV (ss_cold) | accuracy |
-| pin_error_1008 | within 6 mV | -3.53 to 2.88 mV | -4.46 mV (ss_cold) | accuracy |
+| settle_fall: 1023 to 0, 0.5 LSB at the load | at most 2.5 us | 0.88 us | 1.12 us (ss_cold) | settle |
+| dnl: step-by-step, three intervals | at most 0.5 LSB | 0.009 LSB | 0.009 LSB (tt) | dnl |
+| monotonic: smallest step | at least 0 | 0.992 LSB | 0.992 LSB (tt) | dnl |
+| pin_error_16: mean and 3 sigma, 30 samples | within 6 mV | -2.32 to 2.16 mV | -2.51 mV (ss_cold) | accuracy |
+| pin_error_512 | within 6 mV | -1.69 to 1.52 mV | -1.81 mV (ss_cold) | accuracy |
+| pin_error_1008 | within 6 mV | -2.85 to 2.79 mV | -3.61 mV (ss_cold) | accuracy |
 | phase_margin_10p: codes 16, 512, 1008 | at least 50 deg | 88.7 deg | 83.2 deg (ff_hot) | stability |
 | phase_margin_100p | at least 50 deg | 71.1 deg | 62.0 deg (ff_hot) | stability |
 | phase_margin_sweep_10p: codes 16, 144, 272, 512, 1008 | at least 50 deg | 84.5 deg | 76.8 deg (ff_hot) | stability |
@@ -111,15 +110,15 @@ runs of `signoff sim` on 2026-12-23 and are held by the CI run.
 | startup: summer bias 50 us after a 10 us ramp, 3.0 and 3.6 V | 0.9 to 1.1 | 0.9994 to 0.9996 | 0.9992 (ff_hot, 3.0 V) | startup |
 | startup_slow: the same after a 10 ms ramp | 0.9 to 1.1 | 0.99999 | 0.99998 (ss_cold, 3.0 V) | startup_slow |
 | vddd_off_pin: pin with VDDA up and VDDD off | 0.2 to 0.3 V | 0.255 V (string 103.7 uA) | 0.255 to 0.256 V over all corners | startup |
+| slow_ramp_pin: pin at the end of the 10 ms ramp, VDDD off, 3.0 and 3.6 V | 0.2 to 0.3 V | 0.255 V | 0.255 to 0.256 V over all corners | startup_slow |
 | noise_10k: output noise at 10 kHz, code 512 | at most 80 nV/rtHz | 39.1 nV/rtHz | 41.5 nV/rtHz (ff_hot) | noise |
 | noise_integrated: 100 Hz to 100 kHz (stretch) | at most 40 uVrms | 12.1 uVrms | 12.9 uVrms (ff_hot) | noise |
-| rppd_flicker_sign: resistor flicker generators below zero | 0 | 0 of 277 | 0 of 277 | noise |
+| rppd_flicker_sign: resistor flicker generators below zero | 0 | 0 of 281 | 0 of 281 | noise |
 | rppd_unit_flicker: one unit's flicker power at 10 Hz over thermal, less 1 | at least 0 | 50.6 | 36.7 (ff_hot) | rppd_unit |
-| supply_current: supplies and references less the load, code 512 | at most 500 uA | 350 uA | stated at tt only | current |
-| levelshift_powerup: shifters high of 209 after a 10 ms VDDA ramp, VDDD off, two samples | 0 | 0 | 0 (every corner) | levelshift_powerup |
+| supply_current: supplies and references less the load, code 512 | at most 500 uA | 351 uA | stated at tt only | current |
+| levelshift_powerup: shifters high of 209 after a 10 ms VDDA ramp, VDDD off, two samples | 0 | 0 | 0 (every corner and sample) | levelshift_powerup |
 | por_release_high: highest release of 11 resets on that ramp | at most 2.6 V | 1.95 V | 1.99 V (ss_cold) | levelshift_powerup |
-| levelshift_hold: shifters of 209 that lose their state in 3 ms with VDDD off, two samples | 0 | 0 | 0 (every corner) | levelshift_hold |
-| slow_ramp_pin: pin at the end of the 10 ms ramp, VDDD off | 0.2 to 0.3 V | 0.255 V | see the sign-off run | startup_slow |
+| levelshift_hold: shifters of 209 that lose their state in 3 ms with VDDD off, two samples | 0 | 0 | 0 (every corner and sample) | levelshift_hold |
 
 The rows for the model, the logic bench and the flow have no bench yet and are listed in
 signoff/pending with every part not built yet. The noise and settling rows ask for the extracted
