@@ -20,9 +20,9 @@ logic:
 	$(PYTHON) benches/tree_nodeset.py xdut build/benches/core_tree_nodeset.inc
 	$(PYTHON) benches/tree_nodeset.py xdut.xcore build/benches/dogtap_tree_nodeset.inc
 
-# level shifter hold deck, committed with its generator
+# level shifter power-up and hold decks, committed with their generator
 decks:
-	$(PYTHON) benches/levelshift_hold.py benches/levelshift_hold.sp
+	$(PYTHON) benches/levelshift_decks.py benches/levelshift_powerup.sp benches/levelshift_hold.sp
 
 # gm/ID tables from the kit
 tables:

@@ -149,6 +149,11 @@ def hats(variable, points):
     return found
 
 
+def rail(supply):
+    """Name of the deck parameter that weights a swept supply, rail_30 for 3.0 V."""
+    return f"rail_{round(supply * 10)}"
+
+
 def supply_weights():
     """Linear interpolation in vdd between the swept supplies."""
     return dict(zip(SUPPLIES, hats("vdd", SUPPLIES)))
@@ -189,7 +194,7 @@ def main():
              f"* from follower sweeps at {', '.join(corners)} and {', '.join(f'{s} V' for s in SUPPLIES)},",
              "* blended by vddd between corners and by vdd between supplies"]
     lines += [f".param blend_{name}={{{blends[name]}}}" for name in corners]
-    lines += [f".param rail_{int(round(supply * 10))}={{{rails[supply]}}}" for supply in SUPPLIES]
+    lines += [f".param {rail(supply)}={{{rails[supply]}}}" for supply in SUPPLIES]
     pieces = 0
     for node in nodes:
         typical = results["tt", 3.3][node]
@@ -201,7 +206,7 @@ def main():
                 values = [supply - value for value in values]
             points = simplify(levels, values)
             pieces += len(points) - 1
-            terms.append(f"blend_{name} * rail_{int(round(supply * 10))} * ({curve(points)})")
+            terms.append(f"blend_{name} * {rail(supply)} * ({curve(points)})")
         body = " + ".join(terms)
         expression = f"vdd - ({body})" if vdd_side else body
         lines.append(f".nodeset v({args.prefix}.{node})={{{expression}}}")

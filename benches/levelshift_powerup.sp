@@ -1,4 +1,5 @@
 dogtap level shifter power-up bench
+* Written by benches/levelshift_decks.py (make decks).
 * VDDA ramps in 10 ms with VDDD off. Eleven power-on resets drive 19 shifters each, as in
 * the core, and every device draws its own mismatch.
 
@@ -21,7 +22,7 @@ XPOR8 porb8 vdda 0 por
 XPOR9 porb9 vdda 0 por
 XPOR10 porb10 vdda 0 por
 
-* shifters, each input from its own unpowered kit inverter as in the decode
+* shifters, each input from its own unpowered kit inverter
 XIN0_0 in0_0 0 vddd 0 sg13g2_inv_1
 XLS0_0 in0_0 out0_0 outb0_0 porb0 vddd vdda 0 levelshift
 XIN0_1 in0_1 0 vddd 0 sg13g2_inv_1

@@ -265,21 +265,21 @@ def main_stability(folder):
 
 
 def operating_points(path):
-    """Each code's new iterations and whether it left direct Newton iteration.
+    """Each code's iterations and whether it left direct Newton iteration.
 
     The log holds 'op begin CODE', ngspice's notes, 'Total iterations = N' (counted afresh
     after the reset before each point) and 'op end CODE VOLTS' for each operating point,
-    in order.
+    in order. Any note of gmin or source stepping inside a point marks that point.
     """
-    found, code, notes, iterations = [], None, [], None
+    found, code, stepped, iterations = [], None, False, None
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if line.startswith("op begin"):
             if code is not None:
                 raise MeasureError(f"code {code} has no end")
-            code, notes, iterations = int(words[2]), [], None
+            code, stepped, iterations = int(words[2]), False, None
         elif "stepping" in line.lower() and code is not None:
-            notes.append(line.strip())
+            stepped = True
         elif line.startswith("Total iterations ="):
             if code is None:
                 raise MeasureError("iterations outside an operating point")
@@ -296,7 +296,7 @@ def operating_points(path):
                 _finite([float(words[3])], f"pin at code {code}")
             except ValueError as error:
                 raise MeasureError(f"unreadable line: {line!r}") from error
-            found.append((code, iterations, any("starting" in note.lower() for note in notes)))
+            found.append((code, iterations, stepped))
             code = None
     if code is not None or not found:
         raise MeasureError("no complete operating point in the log")

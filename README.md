@@ -159,8 +159,8 @@ benches/measure.py, whose tests are in tests/ (`make test`).
 | stability | phase_margin_10p, phase_margin_100p, phase_margin_sweep_10p, phase_margin_sweep_100p | loop gain between OUT and SENSE, five codes, two loads |
 | startup | startup, vddd_off_pin | VDDA ramp of 10 us with VDDD off, then VDDD |
 | startup_slow | startup_slow, slow_ramp_pin | VDDA ramp of 10 ms with VDDD off |
-| levelshift_powerup | levelshift_powerup, por_release_high | 209 shifters under 11 resets, each device with its own mismatch, 10 ms VDDA ramp with VDDD off |
-| levelshift_hold | levelshift_hold | 209 shifters, half holding OUT high, VDDA up and VDDD off for 3 ms (deck written by benches/levelshift_hold.py) |
+| levelshift_powerup | levelshift_powerup, por_release_high | 209 shifters under 11 resets, each device with its own mismatch, 10 ms VDDA ramp with VDDD off (deck written by benches/levelshift_decks.py) |
+| levelshift_hold | levelshift_hold | 209 shifters, half holding OUT high, VDDA up and VDDD off for 3 ms (deck written by benches/levelshift_decks.py) |
 | noise | noise_10k, noise_integrated, rppd_flicker_sign, rppd_flicker_found | .noise at code 512 |
 | current | supply_current | transient at code 512 |
 | rppd_unit | rppd_unit_flicker | .noise of one string unit in both orientations |
