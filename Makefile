@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all logic tables decks crossings switch sizes test signoff check clean
+.PHONY: all logic tables decks crossings mismatch switch sizes test signoff check clean
 
 all: logic tables decks
 
@@ -67,3 +67,11 @@ crossings: logic
 	        > build/crossings/$$0__$$1.log 2>&1; echo "$$0 at $$1: exit $$?"'
 	grep -h "^row " build/crossings/*.log
 
+# the dnl bench's rows of mismatch/dogtap.toml at tt, outside CI
+# The locked dnl and monotonic rows add one run without mismatch. The tables are printed
+# before the run's exit status is passed on, so that a missed row still shows its figures.
+SAMPLES ?= 30
+mismatch: logic
+	rm -rf build/mismatch
+	signoff sim mismatch/dogtap.toml dnl --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/mismatch; \
+	    status=$$?; cat build/mismatch/spec/table.md build/mismatch/spec/values.csv && exit $$status

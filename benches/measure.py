@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Settling, DNL, noise and phase-margin figures from the bench runs"""
+"""Settling, DNL, interpolation weight, noise and phase-margin figures from the bench runs"""
 import math
 import os
 import re
@@ -82,6 +82,35 @@ def dnl(levels, lsb):
     if runs == 0:
         raise MeasureError("dnl: no two consecutive codes")
     return worst, smallest
+
+
+def weights(levels, starts):
+    """Interpolation weight of each stage, averaged over the intervals from each start.
+
+    An interval runs from code 4k to 4(k + 1). Its steps switch stages 1, 2, 3 and 0 in
+    that order, as the thermometer of D[1:0] and the XOR with D[2] give, and a stage's
+    weight is its step over the interval's span. Returns the weights of stages 0 to 3.
+    """
+    if not starts:
+        raise MeasureError("weights: no intervals")
+    totals = [0.0] * 4
+    for start in starts:
+        if start % 4:
+            raise MeasureError(f"weights: code {start} does not begin an interval")
+        missing = [code for code in range(start, start + 5) if code not in levels]
+        if missing:
+            raise MeasureError(f"weights: codes {missing} of the interval from {start} were not measured")
+        interval = [levels[code] for code in range(start, start + 5)]
+        _finite(interval, f"weights of the interval from {start}")
+        span = interval[4] - interval[0]
+        if span <= 0:
+            raise MeasureError(f"weights: the interval from {start} does not rise")
+
+        # weigh each step by the span, stage 0 last
+        steps = [high - low for low, high in zip(interval, interval[1:])]
+        for stage, step in zip((1, 2, 3, 0), steps):
+            totals[stage] += step / span
+    return [total / len(starts) for total in totals]
 
 
 def read_log(path):
@@ -182,6 +211,10 @@ def refine(levels, refs, path):
     return precise, exact_refs
 
 
+# whole intervals of the dnl bench, by their first code
+DNL_INTERVALS = (20, 512, 1004)
+
+
 def main_dnl(folder):
     levels, refs = read_log(folder / "run.log")
     if not refs:
@@ -191,9 +224,12 @@ def main_dnl(folder):
     # ideal LSB from the reference pins, one per operating point
     lsb = sum(high - low for high, low in refs) / len(refs) / 1024
     worst, smallest = dnl(levels, lsb)
+    stage_weights = weights(levels, DNL_INTERVALS)
     print(f"measured {len(levels)} codes, ideal LSB {lsb * 1e3:.4f} mV")
     print(f"dnl_max_lsb = {worst:.4f}")
     print(f"step_min_lsb = {smallest:.4f}")
+    for stage, weight in enumerate(stage_weights):
+        print(f"weight_stage{stage} = {weight:.6f}")
 
 
 def main_settle(folder):

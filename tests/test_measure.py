@@ -101,6 +101,8 @@ class DnlTest(unittest.TestCase):
         self.assertEqual(code, 0, out)
         self.assertIn("dnl_max_lsb = 0.2500", out)
         self.assertIn("step_min_lsb = 0.7500", out)
+        for stage, weight in enumerate(["0.240000", "0.280000", "0.220000", "0.260000"]):
+            self.assertIn(f"weight_stage{stage} = {weight}", out)
         code, out = run_cli("dnl", {"run.log": "dnl_garbled.log", "levels.txt": "dnl_precise_levels.txt"})
         self.assertNotEqual(code, 0)
         self.assertNotIn("dnl_max_lsb =", out)
@@ -124,6 +126,80 @@ class DnlTest(unittest.TestCase):
             self.assertNotIn("dnl_max_lsb =", out)
         code, out = run_cli("dnl", {"run.log": "dnl_precise.log"})
         self.assertNotEqual(code, 0)
+
+
+class WeightTest(unittest.TestCase):
+
+    @staticmethod
+    def staircase(intervals):
+        """Levels of whole intervals, each given by its first code, span and stage weights."""
+        levels = {}
+        for start, span, stage_weights in intervals:
+            level = 0.25 + start * LSB
+            levels[start] = level
+            for code, stage in zip(range(start + 1, start + 5), (1, 2, 3, 0)):
+                level += stage_weights[stage] * span
+                levels[code] = level
+        return levels
+
+    def test_known_weights(self):
+        print("weights: known staircase, stages switched in the order 1, 2, 3, 0")
+        levels, _ = measure.read_log(CASES / "dnl_known.log")
+        found = measure.weights(levels, [20])
+        for weight, expected in zip(found, [0.225, 0.3125, 0.1875, 0.275]):
+            self.assertAlmostEqual(weight, expected, places=6)
+
+    def test_average_over_intervals(self):
+        print("weights: three intervals of unequal span, averaged stage by stage")
+        levels = self.staircase([(20, 4.0 * LSB, [0.225, 0.3125, 0.1875, 0.275]),
+                                 (512, 4.4 * LSB, [0.245, 0.265, 0.235, 0.255]),
+                                 (1004, 3.6 * LSB, [0.25, 0.2625, 0.2375, 0.25])])
+        found = measure.weights(levels, [20, 512, 1004])
+        for weight, expected in zip(found, [0.24, 0.28, 0.22, 0.26]):
+            self.assertAlmostEqual(weight, expected, places=9)
+        self.assertAlmostEqual(sum(found), 1.0, places=9)
+
+    def test_swapped_stages(self):
+        print("weights: an interval interpolated in the order 0 2 1 3")
+        levels, _ = measure.read_log(CASES / "dnl_swapped.log")
+        found = measure.weights(levels, [20])
+        for weight, expected in zip(found, [0.25, 0.5, -0.25, 0.5]):
+            self.assertAlmostEqual(weight, expected, places=6)
+
+    def test_unequal_intervals_both_orders(self):
+        print("weights: a wide and a narrow stage 2 in either interval, with the worst step found")
+        wide = [0.2, 0.225, 0.375, 0.2]
+        narrow = [0.275, 0.275, 0.175, 0.275]
+        for first, second in ((wide, narrow), (narrow, wide)):
+            levels = self.staircase([(20, 4 * LSB, first), (512, 4 * LSB, second)])
+            for starts in ([20, 512], [512, 20]):
+                found = measure.weights(levels, starts)
+                for weight, expected in zip(found, [0.2375, 0.25, 0.275, 0.2375]):
+                    self.assertAlmostEqual(weight, expected, places=9)
+            worst, smallest = measure.dnl(levels, LSB)
+            self.assertAlmostEqual(worst, 0.5, places=9)
+            self.assertAlmostEqual(smallest, 0.7, places=9)
+
+    def test_bad_inputs_fail(self):
+        print("weights: missing codes, a misplaced start, a flat interval and non-numeric levels")
+        levels = self.staircase([(20, 4 * LSB, [0.25] * 4)])
+        for starts in ([], [20, 512], [19], [21]):
+            with self.assertRaises(measure.MeasureError):
+                measure.weights(levels, starts)
+        with self.assertRaises(measure.MeasureError):
+            measure.weights({code: levels[code] for code in levels if code != 22}, [20])
+        with self.assertRaises(measure.MeasureError):
+            measure.weights({code: 0.3 for code in range(20, 25)}, [20])
+        with self.assertRaises(measure.MeasureError):
+            measure.weights(levels | {23: float("nan")}, [20])
+
+    def test_command_line_gap(self):
+        print("weights: command line on a log without code 1006")
+        code, out = run_cli("dnl", {"run.log": "dnl_gap.log", "levels.txt": "dnl_gap_levels.txt"})
+        self.assertNotEqual(code, 0)
+        self.assertIn("1006", out)
+        self.assertNotIn("weight_stage", out)
+        self.assertNotIn("dnl_max_lsb =", out)
 
 
 class SettleTest(unittest.TestCase):

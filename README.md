@@ -154,7 +154,7 @@ benches/measure.py, whose tests are in tests/ (`make test`).
 |---|---|---|
 | function | function_tt, function | reset, then codes 0, 16, 256, 512, 768, 1008, 1023 through the register |
 | settle | settle_rise, settle_fall | 0 to 1023 and back, 8 us each, settling at the load node |
-| dnl | dnl, monotonic | operating points at codes 19 to 24, 511 to 516, 1003 to 1008 |
+| dnl | dnl, monotonic | operating points at codes 19 to 24, 511 to 516, 1003 to 1008, with the stage weights of the three whole intervals |
 | accuracy | pin_error_16, pin_error_512, pin_error_1008 | operating points, 30 mismatch samples |
 | stability | phase_margin_10p, phase_margin_100p, phase_margin_sweep_10p, phase_margin_sweep_100p | loop gain between OUT and SENSE, five codes, two loads |
 | startup | startup, vddd_off_pin | VDDA ramp of 10 us with VDDD off, then VDDD |
@@ -183,6 +183,28 @@ step at the reset edge").
 The crossings configuration, crossings/dogtap.toml, adds corners beyond the locked ones and the
 bench op_codes (the operating points of codes 200 to 247 from the nodesets alone), and is run by
 hand outside CI. Its runs are recorded in doc/crossings.rst.
+
+The mismatch configuration, mismatch/dogtap.toml, holds the dnl bench to its limits under
+mismatch at tt. Its rows are listed below, and each runs 30 samples. The weight of a stage is its
+step over the span of its interval, averaged over codes 20 to 24, 512 to 516 and 1004 to 1008, so
+it is nominally 0.25. A weight of 0.125 to 0.375 is the DNL limit of 0.5 LSB written as a share of
+the interval.
+
+| Row | Figure | Limit |
+|---|---|---|
+| dnl_mismatch | dnl_max_lsb, every sample | at most 0.5 LSB |
+| monotonic_mismatch | step_min_lsb, every sample | at least 0 LSB |
+| weight_stage0 to weight_stage3 | weight_stage0 to weight_stage3, mean +/- 3 sigma | 0.125 to 0.375 |
+| weight_stage0_mean to weight_stage3_mean | the same, mean (stretch) | none |
+| weight_stage0_sigma to weight_stage3_sigma | the same, sigma (stretch) | none |
+
+You run it by hand outside CI with `make mismatch`, which calls `signoff sim mismatch/dogtap.toml
+dnl --corner tt --samples 30` on at most JOBS cores (6 unless you set it) and prints
+build/mismatch/spec/table.md and values.csv, where every sample's DNL and smallest step stand
+with its number. SAMPLES sets another count for a trial. The locked dnl and monotonic rows add
+one run without mismatch. Each run takes about 80 s on one core, so 30 samples should take about 8 min
+on 6 cores. The 30-sample run has not been made yet. Only a trial with three samples on two
+cores was run, to try the target.
 
 The design review of the plan is kept in doc/design_review.rst and the design failures met so far
 in doc/failures.rst.
