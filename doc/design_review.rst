@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by readers who had only the requirements and the plan.
 Each finding below came with a failing case worked by hand. The table gives the case, its
 severity, the fix taken into the plan and the bench or row of ``signoff/dogtap.toml`` that covers
-it. A later reading of the plan added the rows R1 to R3. The rows L1, L5, L6 and L7 come from a
+it. A later reading of the plan added the rows R1 to R3. The rows L1 and L4 to L7 come from a
 reading of the first whole circuit and from runs of it beyond the locked corners. The power-on
 reset that answers L1 changed the architecture, so it was read again by a reviewer who had no
 part in it, who ran decks of one reset and 19 shifters to confirm each case (rows P1 to P5).
@@ -137,6 +137,21 @@ part in it, who ran decks of one reset and 19 shifters to confirm each case (row
        rather than a matter of leakage.
      - rows levelshift_powerup and por_release_high (levelshift_powerup bench); row
        slow_ramp_pin (startup_slow bench, pin after the 10 ms ramp with VDDD off)
+   * - L4
+     - The bias filter resistors RP and RN were rppd, 0.5 um by 15,670 um each (8 MOhm), so the
+       filter took about 15,670 um2 of resistor body, 30% of the area of all devices.
+     - minor
+     - RP and RN are rhigh, 0.5 um by 3,932 um each (12.7 MOhm typical), 3,932 um2 for both. The
+       length is set at ff_hot, where rhigh is lowest (8.0 MOhm), to hold the design capacitance
+       of 10 pF under 2 kHz. The capacitors are unchanged. Neither resistor carries DC current,
+       so the wider spread of rhigh (0.63 to 1.45 of typical) moves only the pole: 0.88 kHz at
+       tt, 0.62 kHz at ss_cold and 1.38 kHz at ff_hot on PF (0.92, 0.65 and 1.44 kHz on NF),
+       against 1.28 to 1.51 kHz with rppd (AC runs of the cell by sizing/size_bias.py).
+     - rows noise_10k (39.14 nV/rtHz at tt, 41.46 at ff_hot, as with rppd), noise_integrated,
+       rppd_flicker_sign and rppd_flicker_found (281 generators, as before, since rhigh has the
+       same body flicker generator), startup, vddd_off_pin, startup_slow, slow_ramp_pin and
+       supply_current. Single-bench runs: noise at tt and ff_hot, startup at tt and ss_cold at
+       3.0 and 3.6 V, startup_slow and current at tt
    * - L5
      - XCP and XCN were commented 10 pF and read 12.8 to 13.9 pF over the corners, and the dnl
        bench printed the pin to 10 uV (0.004 LSB).

@@ -24,6 +24,14 @@ CONTACT_OHM_UM = 35.0
 WIDTH_OFFSET_UM = 0.012
 RPPD_W_UM = 0.5
 
+# rhigh for the filters, as the kit models it
+RHIGH_SHEET_OHMS = {"tt": 1360.0, "ss_cold": 1700.0, "ff_hot": 1020.0}
+RHIGH_TC1, RHIGH_TC2 = -2300e-6, 2.1e-6
+RHIGH_CONTACT_OHM_UM = 80.0
+# The subckt and its model each take 0.04 um off the drawn width.
+RHIGH_WIDTH_OFFSET_UM = -0.08
+RHIGH_W_UM = 0.5
+
 # filter, start-up and release
 FILTER_HZ = 2e3
 NOISE_HZ = 10e3
@@ -83,6 +91,59 @@ def rppd_ohms(length, corner="tt", width=RPPD_W_UM):
 
 def rppd_length(ohms, width=RPPD_W_UM):
     return round((ohms - 2 * CONTACT_OHM_UM / width) * (width + WIDTH_OFFSET_UM) / SHEET_OHMS["tt"])
+
+
+def rhigh_ohms(length, corner="tt", width=RHIGH_W_UM):
+    rise = kit.CORNERS[corner]["temp"] - 27
+    body = RHIGH_SHEET_OHMS[corner] * length / (width + RHIGH_WIDTH_OFFSET_UM)
+    return (body + 2 * RHIGH_CONTACT_OHM_UM / width) * (1 + RHIGH_TC1 * rise + RHIGH_TC2 * rise ** 2)
+
+
+def rhigh_length(ohms, corner="tt", width=RHIGH_W_UM):
+    """Length that gives ohms at a corner, rounded up to a whole micron."""
+    rise = kit.CORNERS[corner]["temp"] - 27
+    body = ohms / (1 + RHIGH_TC1 * rise + RHIGH_TC2 * rise ** 2) - 2 * RHIGH_CONTACT_OHM_UM / width
+    return math.ceil(body * (width + RHIGH_WIDTH_OFFSET_UM) / RHIGH_SHEET_OHMS[corner])
+
+
+def filter_poles():
+    """Filter poles of spice/bias.spice from an AC run of the cell at each corner.
+
+    The filter nodes become ports, and a test current into PG and NG gives the
+    response from each mirror gate to its filtered output.
+    """
+    netlist = (kit.ROOT / "spice" / "bias.spice").read_text()
+    header = ".subckt bias IBN IBP VDDA VSSA"
+    if header not in netlist:
+        sys.exit(f"spice/bias.spice has no line '{header}'")
+    netlist = netlist.replace(header, header + " PG PF NG NF", 1)
+    poles = {}
+    for corner in CORNERS:
+        deck = "\n".join([
+            "bias filter poles",
+            kit.header(corner),
+            netlist,
+            "Vdda vdda 0 {vdd}",
+            "Vibn ibn 0 1.5",
+            "Vibp ibp 0 1.5",
+            "Xbias ibn ibp vdda 0 pg pf ng nf bias",
+            "Ipg pg 0 dc 0 ac 1",
+            "Ing 0 ng dc 0 ac 1",
+            ".control", "op",
+            "let output_current = i(Vibn)",
+            "print output_current",
+            "ac dec 50 10 1meg",
+            "let response_p = db(v(pf) / v(pg))",
+            "let response_n = db(v(nf) / v(ng))",
+            "meas ac pole_p when response_p=-3.0103",
+            "meas ac pole_n when response_n=-3.0103",
+            ".endc", ".end"])
+        found = kit.values(kit.run(deck, kit.ROOT / "build" / "work" / "bias" / "poles", corner))
+        # check that the operating point found the core on
+        if not 0.8 * OUTPUT_A < found.get("output_current", 0) < 1.2 * OUTPUT_A:
+            sys.exit(f"bias cell off at {corner} in the filter pole run")
+        poles[corner] = (found["pole_p"], found["pole_n"])
+    return poles
 
 
 def core_current(rows, width, ohms):
@@ -181,19 +242,28 @@ def main():
     # size the filters
     capacitance = CORE_A * CHARGE_US * 1e-6 / FILTER_SWING_V
     capacitance = math.floor(capacitance * 1e12) * 1e-12
-    ohms = 1 / (2 * math.pi * FILTER_HZ * capacitance)
-    length_filter = rppd_length(ohms)
+    # rhigh spreads from 0.63 to 1.45 of typical, so the lowest corner sets the length
+    least_ohms = 1 / (2 * math.pi * FILTER_HZ * capacitance)
+    length_filter = max(rhigh_length(least_ohms, corner) for corner in CORNERS)
+    ohms = rhigh_ohms(length_filter)
     # gate capacitance per um2 at the mirror operating points, from the 10 um wide sweep
     ncgg = at_density(nrows, ndensity, "cgg") / (10 * MIRROR_L_UM)
     pcgg = at_density(prows, density, "cgg") / (10 * MIRROR_L_UM)
     count = round(capacitance / (min(ncgg, pcgg) * MOSCAP_W_UM * MOSCAP_L_UM))
     gm_out = ratio * CORE_A * max(at_density(prows, density, "gm_id"), at_density(nrows, ndensity, "gm_id"))
     resistor_noise = gm_out * math.sqrt(4 * BOLTZMANN_T / ohms) / (2 * math.pi * NOISE_HZ * capacitance)
-    print(f"RP, RN   rppd w={RPPD_W_UM}u l={length_filter}u   {ohms / 1e6:.2f} MOhm for a {FILTER_HZ / 1e3:g} kHz corner;"
-          " budget: noise at 10 kHz, bias lines filtered")
+    print(f"RP, RN   rhigh w={RHIGH_W_UM}u l={length_filter}u   {ohms / 1e6:.2f} MOhm, at least {least_ohms / 1e6:.2f} MOhm"
+          f" over the corners for {FILTER_HZ / 1e3:g} kHz with the design capacitance; budget: noise at 10 kHz, bias lines filtered")
+    for corner in CORNERS:
+        print(f"         {corner:8s} {rhigh_ohms(length_filter, corner) / 1e6:.2f} MOhm")
+    print(f"         body {2 * RHIGH_W_UM * length_filter:.0f} um2 for both")
     print(f"CP, CN   MOS w={MOSCAP_W_UM:g}u l={MOSCAP_L_UM:g}u m={count}   {capacitance * 1e12:.0f} pF,"
           f" charged by {CORE_A * 1e6:g} uA in {CHARGE_US:g} us; budget: startup 50 us after the ramp")
     print(f"         filter resistor at the output {resistor_noise * 1e12:.2f} pA/rtHz at 10 kHz")
+
+    # read the poles back from the netlist
+    for corner, (pole_p, pole_n) in filter_poles().items():
+        print(f"         {corner:8s} netlist poles {pole_p / 1e3:.2f} kHz at PF, {pole_n / 1e3:.2f} kHz at NF (AC run)")
 
     # size the start-up
     # scale the 8 um device to the stack length, at the largest |Vgs| in the tables

@@ -16,12 +16,14 @@ XN3 NG NG VSSA VSSA sg13_hv_nmos w=1.5u l=8u ; gm/ID 4, long for matching and fl
 XPO IBN PF VDDA VDDA sg13_hv_pmos w=12u l=8u ng=2 ; 2 x P1, 5 uA
 XNO IBP NF VSSA VSSA sg13_hv_nmos w=3u l=8u ng=2 ; 2 x N3, 5 uA
 
-* output filters, pole near 1.4 kHz
+* output filters, pole 0.6 to 1.4 kHz over the corners
 * RP sits over an n-well on VDDA. Its substrate capacitance would otherwise pull PG
 * low on a fast supply ramp and start the core without the start-up circuit.
-XRP PG PF VDDA rppd w=0.5u l=15670u ; 8 MOhm
+* RP and RN are rhigh, in a quarter of the area that rppd took. Its spread of 0.63 to
+* 1.45 of typical moves only the pole, because neither carries DC current.
+XRP PG PF VDDA rhigh w=0.5u l=3932u ; 12.7 MOhm, down to 8 MOhm at ff_hot, which holds 10 pF under 2 kHz
 XCP VDDA PF VDDA VDDA sg13_hv_pmos w=40u l=20u m=4 ; 12.8 to 13.9 pF over the corners, charged by the core in about 5 us
-XRN NG NF VSSA rppd w=0.5u l=15670u ; 8 MOhm
+XRN NG NF VSSA rhigh w=0.5u l=3932u ; as RP
 XCN VSSA NF VSSA VSSA sg13_hv_nmos w=40u l=20u m=4 ; 12.8 to 13.9 pF over the corners
 
 * start-up
