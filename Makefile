@@ -52,18 +52,19 @@ check: test signoff
 clean:
 	rm -rf build
 
-# transient benches and the operating points of codes 200 to 247 at the crossings of
-# crossings/dogtap.toml, outside CI
-# The shifter benches draw mismatch only with samples, so they run two.
-CROSSING_CORNERS := ss_cold_bcs
-CROSSING_BENCHES := function settle startup startup_slow current levelshift_powerup levelshift_hold op_codes
+# every bench at the crossings of crossings/dogtap.toml, outside CI
+# The shifter benches draw mismatch only with samples, so they run two; accuracy runs ten.
+# The longest benches go first, so that the jobs end together.
+CROSSING_CORNERS := ss_cold_bcs ff_hot_low ss_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := levelshift_powerup accuracy function startup_slow settle startup current levelshift_hold \
+    dnl stability noise margins op_codes rppd_unit
 JOBS ?= 6
 crossings: logic
 	rm -rf build/crossings
 	mkdir -p build/crossings
-	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done \
-	    | xargs -P $(JOBS) -n 2 sh -c 'case $$0 in levelshift_*) samples="--samples 2";; *) samples="";; esac; \
-	        signoff sim crossings/dogtap.toml $$0 --corner $$1 $$samples --out build/crossings/$$0__$$1 \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done \
+	    | xargs -P $(JOBS) -n 2 sh -c 'case $$0 in levelshift_*) samples="--samples 2";; accuracy) samples="--samples 10";; *) samples="";; esac; \
+	        signoff sim crossings/dogtap.toml $$0 --corner $$1 $$samples -j 1 --out build/crossings/$$0__$$1 \
 	        > build/crossings/$$0__$$1.log 2>&1; echo "$$0 at $$1: exit $$?"'
 	grep -h "^row " build/crossings/*.log
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Settling, DNL, interpolation weight, noise and phase-margin figures from the bench runs"""
+"""Settling, DNL, interpolation weight, noise, phase-margin and saturation figures from the bench runs"""
 import math
 import os
 import re
@@ -55,6 +55,23 @@ def settle_time(time, value, t_edge, t_end, band, final_window):
     edge = final + math.copysign(band, v0 - final)
     crossing = t0 + (t1 - t0) * (edge - v0) / (v1 - v0) if v1 != v0 else t1
     return crossing - t_edge, final
+
+
+def overshoot(time, value, t_edge, t_end, final):
+    """Largest excursion beyond the final value in the step's own direction, never below 0.
+
+    The direction is taken from the level at the edge against the final value.
+    """
+    if len(time) != len(value) or not time:
+        raise MeasureError("overshoot: no samples or unequal samples")
+    _finite(list(time) + list(value) + [final], "overshoot")
+    inside = [v for t, v in zip(time, value) if t_edge <= t <= t_end]
+    if len(inside) < 3:
+        raise MeasureError("overshoot: too few samples after the edge")
+    if inside[0] == final:
+        raise MeasureError("overshoot: no step at the edge")
+    direction = 1.0 if final > inside[0] else -1.0
+    return max(0.0, max(direction * (v - final) for v in inside))
 
 
 def dnl(levels, lsb):
@@ -246,9 +263,13 @@ def main_settle(folder):
                              params["band"], params["window"])
     fall, low = settle_time(time, load, params["fall_edge"], params["end"],
                             params["band"], params["window"])
+    over_rise = overshoot(time, load, params["rise_edge"], params["fall_edge"], high)
+    over_fall = overshoot(time, load, params["fall_edge"], params["end"], low)
     print(f"final levels at the load {low:.5f} V and {high:.5f} V")
     print(f"rise_us = {rise * 1e6:.4f}")
     print(f"fall_us = {fall * 1e6:.4f}")
+    print(f"rise_overshoot_mv = {over_rise * 1e3:.3f}")
+    print(f"fall_overshoot_mv = {over_fall * 1e3:.3f}")
 
 
 def main_noise(folder):
@@ -348,12 +369,56 @@ def main_ops(folder):
     print(f"op_iterations_max = {max(iterations for _, iterations, _ in found)}")
 
 
-MODES = {"stability": main_stability, "ops": main_ops, "dnl": main_dnl, "settle": main_settle, "noise": main_noise}
+def saturation_margins(path):
+    """Least Vds - Vdsat of each device over the codes, with the code where it is least.
+
+    The log holds lines 'sat CODE DEVICE VDS VDSAT' for each device at each code.
+    """
+    least, codes, counts = {}, set(), {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0] != "sat":
+            continue
+        if len(words) != 5:
+            raise MeasureError(f"unreadable line: {line!r}")
+        try:
+            code, vds, vdsat = int(words[1]), float(words[3]), float(words[4])
+        except ValueError as error:
+            raise MeasureError(f"unreadable line: {line!r}") from error
+        _finite([vds, vdsat], f"{words[2]} at code {code}")
+        if vdsat <= 0:
+            raise MeasureError(f"{words[2]} at code {code}: Vdsat {vdsat} is not positive")
+        codes.add(code)
+        counts[words[2]] = counts.get(words[2], 0) + 1
+        margin = vds - vdsat
+        if words[2] not in least or margin < least[words[2]][0]:
+            least[words[2]] = (margin, code)
+    if not least:
+        raise MeasureError("no saturation margins in the log")
+    short = [device for device, count in counts.items() if count != len(codes)]
+    if short:
+        raise MeasureError(f"devices not measured at every code: {short}")
+    return least
+
+
+def main_margins(folder):
+    least = saturation_margins(folder / "run.log")
+    for device, (margin, code) in sorted(least.items(), key=lambda item: item[1][0]):
+        print(f"margin {device:16s} {1e3 * margin:8.1f} mV at code {code}")
+    summer = [margin for device, (margin, _) in least.items() if device.startswith("summer.")]
+    output = [margin for device, (margin, _) in least.items() if device.startswith("buffer.")]
+    if not summer or not output:
+        raise MeasureError("summer or output devices missing from the log")
+    print(f"summer_margin_mv = {1e3 * min(summer):.1f}")
+    print(f"output_margin_mv = {1e3 * min(output):.1f}")
+
+
+MODES = {"stability": main_stability, "ops": main_ops, "margins": main_margins, "dnl": main_dnl, "settle": main_settle, "noise": main_noise}
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
-        print("usage: measure.py dnl|settle|noise|stability|ops   (reads $SIGNOFF_DIR or the current folder)")
+        print("usage: measure.py dnl|settle|noise|stability|ops|margins   (reads $SIGNOFF_DIR or the current folder)")
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:

@@ -26,12 +26,13 @@ I_QUIESCENT = 120e-6       # output pair, set by the phase margin at ff_hot with
 I_REPLICA = 5e-6           # class-AB bias branches
 I_BRANCH = 2.5e-6          # cascode and fold bias branches
 
-# headroom split under GP (VDDA - 0.75 V) and above GN (0.7 V) at tt
-VSD_MIRROR = 0.36
-VDS_FOLD = 0.33            # gives 0.37 V in circuit, because the diode runs 2.5% above I_BRANCH
-# threshold shift of the cascodes with their sources 0.36 V off the bulk, read from their
-# operating point, because the tables are swept with source and bulk joined
-BODY = {"nmos": 0.13, "pmos": 0.17}
+# cascode bias from replicas of the sink-and-cascode and mirror-and-cascode stacks
+# Each replica of a sink or of the mirror is this much wider than its share, so it runs in
+# triode at about 0.7 of its Vdsat. The rppd drop on top sets the margin that the real
+# device keeps above its Vdsat, because the cascode replica matches the cascodes' VGS.
+REPLICA_WIDE = 1.1
+DROP_SINK = 0.135          # V, about 75 mV above Vdsat on the sinks at every corner
+DROP_MIRROR = 0.17         # V, the mirror carries 1.5 times the fold current at the top codes
 
 # kit figures
 SHEET_RPPD = 260.0
@@ -100,6 +101,10 @@ class Table:
 
 def snap(value, step):
     return round(math.ceil(value / step - 1e-9) * step, 4)
+
+
+def nearest(value, step):
+    return round(round(value / step) * step, 4)
 
 
 def rppd_length(resistance, width):
@@ -180,33 +185,38 @@ def size(nmos, pmos):
     pair_gm_n = gm_n / (1 + gm_n * (1 + body_n) * value_rn)
     pair_gm_p = gm_p / (1 + gm_p * value_rp)
 
-    # size the fold sources long, at low gm/ID, with area for the pin error
-    length_fold = 24
-    fold = snap(nmos.width(I_FOLD, length_fold, 6), 12.5)
-    sizes.add(["XMBL", "XMBR"], "summer", fold, length_fold, "40 uA fold source, gm/ID 6", BUDGET_ERROR, 16)
+    # size the fold sources long, at a gm/ID that leaves the cascodes room under GN at ff_hot
+    length_fold = 12
+    fold = snap(nmos.width(I_FOLD, length_fold, 10), 12.5)
+    sizes.add(["XMBL", "XMBR"], "summer", fold, length_fold, "40 uA fold source, gm/ID 10", BUDGET_ERROR + "; " + BUDGET_HEADROOM, 16)
     sizes.add(["XMNF"], "summer", round(fold * I_BRANCH / I_FOLD, 3), length_fold, "fold bias diode, 1/16 of a source", BUDGET_CURRENT)
 
     # size the signal mirror so that it and its cascode fit under GP
     length_mirror = 6
     mirror = snap(pmos.width(I_FOLD, length_mirror, 6), 12)
-    sizes.add(["XMPL", "XMPR"], "summer", mirror, length_mirror, "signal mirror, gm/ID 6 at 40 uA", BUDGET_ERROR + "; " + BUDGET_STABILITY, 14)
+    sizes.add(["XMPL", "XMPR"], "summer", mirror, length_mirror, "signal mirror, gm/ID 6 at 40 uA, 60 uA at the top", BUDGET_ERROR + "; " + BUDGET_STABILITY, 14)
 
-    # size the cascodes for small drops
-    cascode_p = snap(pmos.width(I_CASCODE, 0.5, 12), 4)
-    cascode_n = snap(nmos.width(I_CASCODE, 1, 12), 2)
-    sizes.add(["XMCPL", "XMCPR"], "summer", cascode_p, 0.5, "20 uA cascode, gm/ID 12", BUDGET_HEADROOM, 4)
-    sizes.add(["XMCNL", "XMCNR"], "summer", cascode_n, 1, "20 uA cascode, gm/ID 12", BUDGET_HEADROOM, 2)
+    # size the cascodes for small drops at 40 uA, which they carry at one end of the range
+    cascode_p = snap(pmos.width(I_FOLD, 0.5, 12), 4)
+    cascode_n = nearest(nmos.width(I_FOLD, 1, 18), 10)
+    sizes.add(["XMCPL", "XMCPR"], "summer", cascode_p, 0.5, "20 to 40 uA cascode, gm/ID 12", BUDGET_HEADROOM, 8)
+    sizes.add(["XMCNL", "XMCNR"], "summer", cascode_n, 1, "20 to 40 uA cascode, gm/ID 18", BUDGET_HEADROOM, 6)
 
-    # size the cascode bias diodes for the headroom split
-    vsg_cascode = pmos.at_density(0.5, I_CASCODE / (cascode_p * 1e-6), "vgs") + BODY["pmos"]
-    vgs_cascode = nmos.at_density(1, I_CASCODE / (cascode_n * 1e-6), "vgs") + BODY["nmos"]
-    vcp = VSD_MIRROR + vsg_cascode
-    vcn = VDS_FOLD + vgs_cascode
-    diode_cp = I_BRANCH / pmos.tabulated(4, "vgs", vcp, "id_w") * 1e6
-    # the nMOS diode is taken twice as long as the swept 8 um to keep it off narrow widths
-    diode_cn = I_BRANCH / nmos.tabulated(8, "vgs", vcn, "id_w") * 1e6 * 2
-    sizes.add(["XMPP"], "summer", snap(diode_cp, 0.25), 4, f"VCP diode, VSG {vcp:.2f} V", BUDGET_HEADROOM)
-    sizes.add(["XMNC"], "summer", snap(diode_cn, 0.05), 16, f"VCN diode, VGS {vcn:.2f} V", BUDGET_HEADROOM)
+    # bias the cascodes from replica stacks at 1/16 of the 40 uA density
+    share = I_BRANCH / I_FOLD
+    mirror_diode = round(mirror * share, 3)
+    sizes.add(["XMPD"], "summer", mirror_diode, length_mirror, "mirror replica diode, 1/16", BUDGET_HEADROOM)
+    sizes.add(["XMPM"], "summer", round(REPLICA_WIDE * mirror_diode, 3), length_mirror, f"mirror replica, {REPLICA_WIDE:g} x wide", BUDGET_HEADROOM)
+    sizes.add(["XMNR"], "summer", round(REPLICA_WIDE * fold * share, 3), length_fold, f"sink replica, {REPLICA_WIDE:g} x wide", BUDGET_HEADROOM)
+    sizes.add(["XMPP"], "summer", round(cascode_p * share, 3), 0.5, "cascode replica, 1/16", BUDGET_HEADROOM)
+    sizes.add(["XMNC"], "summer", round(cascode_n * share, 3), 1, "cascode replica, 1/16", BUDGET_HEADROOM)
+    sizes.add(["XMND"], "summer", diode_n * I_BRANCH / I_BIAS, 2, "2.5 uA copy", BUDGET_CURRENT)
+    for names, drop in ((["XRM"], DROP_SINK), (["XRPM"], DROP_MIRROR)):
+        length = snap(rppd_length(drop / I_BRANCH, 1), 1)
+        sizes.add(names, "summer", 1, length, f"{rppd_value(length, 1) / 1e3:.1f} kOhm, {1e3 * drop:.0f} mV margin drop", BUDGET_HEADROOM)
+
+    # clamp the summing nodes with two small diodes, which carry 40 uA only far below VDDA
+    sizes.add(["XKL1", "XKL2", "XKR1", "XKR2"], "summer", 4, 1, "slew clamp, off in normal operation", BUDGET_SETTLING)
 
     # size the class-AB control pair and the floating source alike
     ab_p = snap(pmos.width(I_CASCODE / 2, 1, 10), 1)

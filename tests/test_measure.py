@@ -257,6 +257,41 @@ class SettleTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.settle_time(time, value, 9e-6, 12e-6, self.band, 0.5e-6)
 
+    def test_overshoot_of_ringing(self):
+        print("overshoot: ringing rise and fall against the first peak of the formula")
+        tau, omega = 0.3e-6, 2 * math.pi * 2e6
+        peak = math.pi - math.atan(1 / (omega * tau))
+        expected = 2.5 * math.exp(-peak / (omega * tau)) * abs(math.cos(peak))
+        for start, final in ((0.25, 2.75), (2.75, 0.25)):
+            time, value = exponential(1e-6, start, final, tau, ringing=omega)
+            found = measure.overshoot(time, value, 1e-6, 8e-6, final)
+            self.assertAlmostEqual(found, expected, delta=0.002 * expected)
+
+    def test_overshoot_direction(self):
+        print("overshoot: a clean step has none, and a bump counts only beyond the final value")
+        for start, final in ((0.25, 2.75), (2.75, 0.25)):
+            time, value = exponential(1e-6, start, final, 0.2e-6)
+            self.assertEqual(measure.overshoot(time, value, 1e-6, 8e-6, final), 0.0)
+            bumped = list(value)
+            bumped[3000] = final + 0.05 * (1 if final > start else -1)
+            self.assertAlmostEqual(measure.overshoot(time, bumped, 1e-6, 8e-6, final), 0.05, places=9)
+            bumped[3000] = final - 0.05 * (1 if final > start else -1)
+            self.assertEqual(measure.overshoot(time, bumped, 1e-6, 8e-6, final), 0.0)
+
+    def test_overshoot_bad_inputs(self):
+        print("overshoot: non-numeric, empty and flat waveforms")
+        time, value = exponential(1e-6, 0.25, 2.75, 0.2e-6)
+        broken = list(value)
+        broken[2000] = float("nan")
+        with self.assertRaises(measure.MeasureError):
+            measure.overshoot(time, broken, 1e-6, 8e-6, 2.75)
+        with self.assertRaises(measure.MeasureError):
+            measure.overshoot([], [], 1e-6, 8e-6, 2.75)
+        with self.assertRaises(measure.MeasureError):
+            measure.overshoot(time, [2.75] * len(time), 1e-6, 8e-6, 2.75)
+        with self.assertRaises(measure.MeasureError):
+            measure.overshoot(time, value, 8.5e-6, 9e-6, 2.75)
+
     def test_command_line_garbled(self):
         print("settle: command line on a garbled waveform file")
         code, out = run_cli("settle", {"run.log": "settle_params.log", "settle.txt": "settle_garbled.txt"})
@@ -357,6 +392,38 @@ class OperatingPointsTest(unittest.TestCase):
         self.assertIn("op_codes = 3", out)
         self.assertIn("op_stepped_codes = 1", out)
         self.assertIn("op_iterations_max = 3105", out)
+
+
+class MarginTest(unittest.TestCase):
+
+    def test_least_per_device(self):
+        print("margins: least Vds - Vdsat of each device and its code, lines in both orders")
+        for case in ("margins_known.log", "margins_reversed.log"):
+            least = measure.saturation_margins(CASES / case)
+            self.assertAlmostEqual(least["summer.xmcnl"][0], 0.010, places=9)
+            self.assertEqual(least["summer.xmcnl"][1], 0)
+            self.assertAlmostEqual(least["summer.xmbl"][0], 0.040, places=9)
+            self.assertEqual(least["summer.xmbl"][1], 1023)
+            self.assertAlmostEqual(least["buffer.xmop"][0], 0.030, places=9)
+            self.assertEqual(least["buffer.xmop"][1], 1023)
+
+    def test_command_line(self):
+        print("margins: command line figures of the summer and the output pair")
+        code, out = run_cli("margins", {"run.log": "margins_known.log"})
+        self.assertEqual(code, 0, out)
+        self.assertIn("summer_margin_mv = 10.0", out)
+        self.assertIn("output_margin_mv = 30.0", out)
+
+    def test_bad_logs_fail(self):
+        for case in ("margins_garbled.log", "margins_missing.log", "margins_novdsat.log"):
+            print(f"margins: {case} is refused")
+            with self.assertRaises(measure.MeasureError):
+                measure.saturation_margins(CASES / case)
+            code, out = run_cli("margins", {"run.log": case})
+            self.assertNotEqual(code, 0)
+            self.assertNotIn("summer_margin_mv =", out)
+        code, out = run_cli("margins", {"run.log": "ops_stepped.log"})
+        self.assertNotEqual(code, 0)
 
 
 if __name__ == "__main__":
