@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by readers who had only the requirements and the plan.
 Each finding below came with a failing case worked by hand. The table gives the case, its
 severity, the fix taken into the plan and the bench or row of ``signoff/dogtap.toml`` that covers
-it. A later reading of the plan added the rows R1 to R3. The rows L1 and L4 to L7 come from a
+it. A later reading of the plan added the rows R1 to R3. The rows L1 to L7 come from a
 reading of the first whole circuit and from runs of it beyond the locked corners. The power-on
 reset that answers L1 changed the architecture, so it was read again by a reviewer who had no
 part in it, who ran decks of one reset and 19 shifters to confirm each case (rows P1 to P5).
@@ -137,6 +137,40 @@ part in it, who ran decks of one reset and 19 shifters to confirm each case (row
        rather than a matter of leakage.
      - rows levelshift_powerup and por_release_high (levelshift_powerup bench); row
        slow_ramp_pin (startup_slow bench, pin after the 10 ms ramp with VDDD off)
+   * - L2
+     - The summer's lower cascodes XMCNL and XMCNR sat inside triode at ff_hot at the top codes
+       (Vds 0.165 to 0.18 V against Vdsat 0.19 to 0.205 V), and at tt and ss_cold the fold sinks
+       kept 43 to 45 mV and the signal mirror 33 to 40 mV above Vdsat at code 1023, where the
+       mirror carries 60 uA. The lone diodes under CN and CP did not follow the corners, so the
+       fold sources sat at 0.30 V at ss_cold and 0.41 V at ff_hot.
+     - moderate
+     - The fold sinks run at gm/ID 10 (400 um by 12 um, from gm/ID 6 at 24 um), the lower
+       cascodes at gm/ID 18 and the upper at gm/ID 12, both at the 40 uA they carry at one end
+       of the range. CN and CP come from replicas of the sink-and-cascode and mirror-and-cascode
+       stacks: a copy of the sink or mirror device 1.1 times its share runs in triode, a copy of
+       the cascode at the cascodes' density sits on it, and an rppd drop of 135 mV (170 mV on
+       the mirror side) between them sets the margin. The least margin of the summer's
+       signal-path devices is now 69 to 100 mV at tt and ss_cold and 35 mV at ff_hot with 3.0 V
+       (the mirror at code 1023), against 38, 34 and -40 mV before. The sinks' current match
+       falls from 0.085% to 0.145% at the same area.
+     - row summer_saturation (margins bench, at least 30 mV at 3.0 and 3.6 V at every corner);
+       margins at every crossing (Crossings, "Saturation margins"); rows pin_error_16,
+       pin_error_512 and pin_error_1008 for the sinks' match
+   * - L3
+     - The rising step from 0 to 1023 overshot by 111 mV at ff_hot and by under 0.1 mV at tt and
+       ss_cold, although the small-signal margin there is 62 degrees.
+     - moderate
+     - In a rising full-scale slew the pMOS pairs put the whole 40 uA of the left sink into FBL,
+       so the left branch and the signal mirror cut off, and the nMOS pairs pulled FTL and FTR
+       down to about 0.3 V. The overshoot came while the mirror nodes recovered by almost 3 V at
+       the end of the slew, fastest at ff_hot. By the same sums the falling slew keeps 80 uA in
+       the mirror, and it was clean. The headroom repair of L2 alone left 67 mV. Two stacked
+       pMOS diodes from VDDA to each summing node (4 um by 1 um) now hold it within about 2.9 V
+       of VDDA during the slew and draw 0.5 nA at ff_hot in normal operation. The overshoot is
+       0.04 mV at ff_hot on the rise and 2.4 mV on the fall, and under 0.05 mV at tt and
+       ss_cold.
+     - rows settle_overshoot_rise and settle_overshoot_fall (settle bench, at most 25 mV, 1% of
+       the step); settle at every crossing (at most 3.8 mV, ff_hot_low, fall)
    * - L4
      - The bias filter resistors RP and RN were rppd, 0.5 um by 15,670 um each (8 MOhm), so the
        filter took about 15,670 um2 of resistor body, 30% of the area of all devices.

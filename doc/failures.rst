@@ -183,3 +183,44 @@ cured it. The cause is the step that enters the release: up to 20 us, against an
 nanoseconds. startup_slow now holds its step to 2 us, on KLU again; it ran to its end with the
 pin at 0.2552 V (tt), 0.2548 V (ss_cold) and 0.2557 V (ss_cold_bcs), all at 3.0 V (single-bench
 runs, about 140 s each).
+
+The first cascode replica tracked the corners the wrong way
+-----------------------------------------------------------
+
+The first replica under CN had its cascode copy at about seven times the cascodes' current
+density and no resistor, so that the difference of the two gate voltages set the fold sources'
+margin. With the sinks at gm/ID 8 the fold sources sat 18 mV below Vdsat at tt and 37 mV below
+at ss_cold, and 19 mV above at ff_hot (margins bench, tt, ss_cold and ff_hot). The densely
+driven copy is near its temperature-stable point while the cascodes are in weak inversion, so
+the difference fell from 0.14 V at ff_hot to 0.06 V at ss_cold. The replica now matches the
+cascodes' density at 40 uA and takes the margin from an rppd drop, which follows the bias
+current, so the fold sources keep 75 to 94 mV above Vdsat at the three corners.
+
+Wider upper cascodes squeezed the output-side cascode at code 0
+---------------------------------------------------------------
+
+Doubling XMCPL and XMCPR to 72 um lowered their VSG, so with the old lone CP diode the mirror
+took more of the drop and XMCPR kept 11 mV above Vdsat at code 0 at ff_hot, where the output
+pMOS gate leaves the least room. CP now comes from a mirror-and-cascode replica like CN, which
+leaves XMCPR 64 mV at ff_hot (margins bench).
+
+The follower sweep found no first operating point
+-------------------------------------------------
+
+With the replica stacks in the summer, the follower sweep of benches/buffer_nodeset.py failed at
+ss_cold and 3.6 V: its first point starts from zero, and gmin stepping, source stepping and the
+transient operating point all gave up ("singular matrix" at the zero resistor node ZN, then
+"timestep too small" at the bias cell). A shunt of 1 TOhm from every node (option rshunt) lets
+it converge. The sweep only writes starting points, and every bench still solves its own
+operating point without the shunt.
+
+The settle bench lost its time step at a data edge
+--------------------------------------------------
+
+After the summer repair, the settle bench at ss_cold_bcs (ss, fast passives, -40 C, 3.0 V)
+stopped at 8.4996 us with "timestep too small" at REFH, inside the 2 ns data edge that takes DIN
+from 1023 to 0, while the same bench had passed there on the circuit before. The data edges
+still had their two corners only, the case that the reset and clock edges had been mended for.
+They are now given in four pieces as well, and the bench at ss_cold_bcs settles in 0.863 and
+0.678 us. Function, settle and current, which load their codes through the register, gave the
+same figures with the new edges at the other crossings.

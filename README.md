@@ -153,7 +153,7 @@ benches/measure.py, whose tests are in tests/ (`make test`).
 | Bench | Rows | Run |
 |---|---|---|
 | function | function_tt, function | reset, then codes 0, 16, 256, 512, 768, 1008, 1023 through the register |
-| settle | settle_rise, settle_fall | 0 to 1023 and back, 8 us each, settling at the load node |
+| settle | settle_rise, settle_fall | 0 to 1023 and back, 8 us each, settling and overshoot at the load node |
 | dnl | dnl, monotonic | operating points at codes 19 to 24, 511 to 516, 1003 to 1008, with the stage weights of the three whole intervals |
 | accuracy | pin_error_16, pin_error_512, pin_error_1008 | operating points, 30 mismatch samples |
 | stability | phase_margin_10p, phase_margin_100p, phase_margin_sweep_10p, phase_margin_sweep_100p | loop gain between OUT and SENSE, five codes, two loads |
@@ -163,6 +163,7 @@ benches/measure.py, whose tests are in tests/ (`make test`).
 | levelshift_hold | levelshift_hold | 209 shifters, half holding OUT high, VDDA up and VDDD off for 3 ms (deck written by benches/levelshift_decks.py) |
 | noise | noise_10k, noise_integrated, rppd_flicker_sign, rppd_flicker_found | .noise at code 512 |
 | current | supply_current | transient at code 512 |
+| margins | summer_saturation | operating points at codes 0, 16, 144, 272, 512, 1008, 1023, Vds against Vdsat of the summer and output devices |
 | rppd_unit | rppd_unit_flicker | .noise of one string unit in both orientations |
 
 Every bench sets nodesets for its first operating point: those of the register and decode are
@@ -202,9 +203,9 @@ You run it by hand outside CI with `make mismatch`, which calls `signoff sim mis
 dnl --corner tt --samples 30` on at most JOBS cores (6 unless you set it) and prints
 build/mismatch/spec/table.md and values.csv, where every sample's DNL and smallest step stand
 with its number. SAMPLES sets another count for a trial. The locked dnl and monotonic rows add
-one run without mismatch. Each run takes about 80 s on one core, so 30 samples should take about 8 min
-on 6 cores. The 30-sample run has not been made yet. Only a trial with three samples on two
-cores was run, to try the target.
+one run without mismatch. The run of 30 samples took 23 minutes on two cores, and its figures
+(worst DNL 0.018 LSB, smallest step 0.983 LSB, weights within 0.2482 to 0.2519 at 3 sigma) are
+in doc/crossings.rst.
 
 The design review of the plan is kept in doc/design_review.rst and the design failures met so far
 in doc/failures.rst.
