@@ -34,10 +34,6 @@ DECK = """buffer follower sweep
 VDDA vdda 0 {{vdd}}
 VLEVEL level 0 {low}
 
-* The first point starts from zero, and with the cascode bias from replicas it found no
-* operating point at ss_cold and 3.6 V. 1 TOhm from every node lets it converge and
-* draws 1 pA a volt.
-.option rshunt=1e12
 RTAP0 level ref0 10k
 RTAP1 level ref1 10k
 VSEL sel 0 0

@@ -31,6 +31,7 @@ I_BRANCH = 2.5e-6          # cascode and fold bias branches
 # triode at about 0.7 of its Vdsat. The rppd drop on top sets the margin that the real
 # device keeps above its Vdsat, because the cascode replica matches the cascodes' VGS.
 REPLICA_WIDE = 1.1
+COPY_SCALE = 4
 DROP_SINK = 0.135          # V, about 75 mV above Vdsat on the sinks at every corner
 DROP_MIRROR = 0.17         # V, the mirror carries 1.5 times the fold current at the top codes
 
@@ -146,8 +147,16 @@ def size(nmos, pmos):
     sizes.add(["XMPT"], "stage", tail_p, 1, "10 uA tail, gm/ID 10", BUDGET_HEADROOM + ", input range")
     sizes.add(["XMBN", "XMNA"], "summer", diode_n, 2, "IBN diode and 5 uA copy", BUDGET_CURRENT)
     sizes.add(["XMBP", "XMPA"], "summer", diode_p, 1, "IBP diode and 5 uA copy", BUDGET_CURRENT)
-    sizes.add(["XMNP"], "summer", diode_n * I_BRANCH / I_BIAS, 2, "2.5 uA copy", BUDGET_CURRENT)
-    sizes.add(["XMPF", "XMPC"], "summer", diode_p * I_BRANCH / I_BIAS, 1, "2.5 uA copies", BUDGET_CURRENT)
+    # copy the replica currents with four times the length, because the triode replicas
+    # turn a ratio error between two copies into a shift of the cascode bias; the width is
+    # read at the diode's VGS, since a long copy carries another current per square
+    copy = f"2.5 uA copy, {COPY_SCALE} x long for matching"
+    vgs_n = nmos.at_density(2, I_BIAS / (diode_n * 1e-6), "vgs")
+    vgs_p = pmos.at_density(1, I_BIAS / (diode_p * 1e-6), "vgs")
+    copy_n = snap(I_BRANCH / nmos.tabulated(COPY_SCALE * 2, "vgs", vgs_n, "id_w") * 1e6, 0.1)
+    copy_p = snap(I_BRANCH / pmos.tabulated(COPY_SCALE * 1, "vgs", vgs_p, "id_w") * 1e6, 0.1)
+    sizes.add(["XMNP", "XMND"], "summer", copy_n, COPY_SCALE * 2, copy, BUDGET_HEADROOM)
+    sizes.add(["XMPF", "XMPC"], "summer", copy_p, COPY_SCALE * 1, copy, BUDGET_HEADROOM)
 
     # check the select gates against the tap impedance at mid-scale
     drive = kit.CORNERS["tt"]["vdd"] - 1.5
@@ -210,7 +219,6 @@ def size(nmos, pmos):
     sizes.add(["XMNR"], "summer", round(REPLICA_WIDE * fold * share, 3), length_fold, f"sink replica, {REPLICA_WIDE:g} x wide", BUDGET_HEADROOM)
     sizes.add(["XMPP"], "summer", round(cascode_p * share, 3), 0.5, "cascode replica, 1/16", BUDGET_HEADROOM)
     sizes.add(["XMNC"], "summer", round(cascode_n * share, 3), 1, "cascode replica, 1/16", BUDGET_HEADROOM)
-    sizes.add(["XMND"], "summer", diode_n * I_BRANCH / I_BIAS, 2, "2.5 uA copy", BUDGET_CURRENT)
     for names, drop in ((["XRM"], DROP_SINK), (["XRPM"], DROP_MIRROR)):
         length = snap(rppd_length(drop / I_BRANCH, 1), 1)
         sizes.add(names, "summer", 1, length, f"{rppd_value(length, 1) / 1e3:.1f} kOhm, {1e3 * drop:.0f} mV margin drop", BUDGET_HEADROOM)

@@ -6,24 +6,25 @@ XMBN IBN IBN VSSA VSSA sg13_hv_nmos w=7.5u l=2u ; IBN diode, half a tail
 XMBP IBP IBP VDDA VDDA sg13_hv_pmos w=11.5u l=1u ; IBP diode, half a tail
 
 * bias the fold sources
-XMPF BF IBP VDDA VDDA sg13_hv_pmos w=5.75u l=1u ; 2.5 uA copy
+XMPF BF IBP VDDA VDDA sg13_hv_pmos w=29.3u l=4u ; 2.5 uA copy, long to match XMPC
 XMNF BF BF VSSA VSSA sg13_hv_nmos w=25u l=12u ; 1/16 of a fold source
 
 * bias the lower cascodes from a sink-and-cascode replica
 * XMNR is 1.1 times its share, so it sits in triode at about 0.7 of Vdsat, and the drop
-* across XRM lifts the fold sources to about 75 mV above Vdsat at every corner.
-XMPC CN IBP VDDA VDDA sg13_hv_pmos w=5.75u l=1u ; 2.5 uA copy
+* across XRM lifts the fold sources to about 75 mV above Vdsat. A ratio error between XMPC
+* and XMPF moves that point, so both copies are long.
+XMPC CN IBP VDDA VDDA sg13_hv_pmos w=29.3u l=4u ; 2.5 uA copy, long to match XMPF
 XMNC CN CN RM VSSA sg13_hv_nmos w=9.375u l=1u ; 1/16 of a cascode, VGS as the cascodes at 40 uA
 XRM RM RC VSSA rppd w=1u l=208u ; 54.1 kOhm, 135 mV
 XMNR RC BF VSSA VSSA sg13_hv_nmos w=27.5u l=12u ; 1.1 x 1/16 of a fold source
 
 * bias the upper cascodes from a mirror-and-cascode replica
-XMND PD IBN VSSA VSSA sg13_hv_nmos w=3.75u l=2u ; 2.5 uA copy
+XMND PD IBN VSSA VSSA sg13_hv_nmos w=12.8u l=8u ; 2.5 uA copy, long to match XMNP
 XMPD PD PD VDDA VDDA sg13_hv_pmos w=11.25u l=6u ; 1/16 of a mirror device
 XMPM PY PD VDDA VDDA sg13_hv_pmos w=12.375u l=6u ; 1.1 x 1/16 of a mirror device
 XRPM PY PZ VSSA rppd w=1u l=262u ; 68.2 kOhm, 170 mV, the mirror carries 60 uA at the top
 XMPP CP CP PZ VDDA sg13_hv_pmos w=4.5u l=0.5u ; 1/16 of a cascode, VSG as the cascodes at 40 uA
-XMNP CP IBN VSSA VSSA sg13_hv_nmos w=3.75u l=2u ; 2.5 uA copy
+XMNP CP IBN VSSA VSSA sg13_hv_nmos w=12.8u l=8u ; 2.5 uA copy, long to match XMND
 
 * set the class-AB bias
 * The replicas copy one output finger and the control pair at half current.
