@@ -57,19 +57,19 @@ design review (P3). The other benches were not run at slow and cold with 3.6 V.
 Every bench at the crossings
 ----------------------------
 
-The table comes from one ``make crossings JOBS=6`` of 2026-12-23 on commit ea7b5da (the summer
-with replica cascode bias and slew clamps), 31 minutes on 6 cores. The settle bench at
-ss_cold_bcs stopped there at 8.4996 us with "timestep too small" inside a data edge, which had
-two corners only. The data edges are now given in four pieces like the reset and clock edges
-(Design failures, "The settle bench lost its time step at a data edge"), and function, settle
-and current, the benches that load codes through the register, were run again at the five
-crossings with that stimulus. Their figures below are from those runs, and at the four other crossings
-they equal those of the first run. The locked corners are in the README's results
-table, from the CI run of the same circuit.
+The table comes from one ``make crossings JOBS=6`` of 2026-12-23 on commit 1251780, 35 minutes
+on 6 cores. Every bench ran to its end and every row was met at every crossing. The least margin
+of a row is phase_margin_sweep_100p at ff_hot_low (55.3 deg against 50), and the least
+saturation margin of the summer is 39.0 mV at ff_hot_low (against the row's 30 mV), 21.2 mV at
+3 sigma of mismatch, both fast and hot at the low supply. The locked corners are in the README's
+results table, from the CI run of the same circuit. The op_codes line gives the most Newton
+iterations of a code in parentheses.
 
-Every row was met at every crossing. The least margin of a row is phase_margin_sweep_100p at
-ff_hot_low (55.4 deg against 50) and the least saturation margin of the summer is 35.0 mV at
-ff_hot_low (against the row's 30 mV), both fast and hot at the low supply.
+An earlier run of every bench at these crossings, on commit ea7b5da (before the data edges of
+the register benches were given in four pieces and before the replicas' copies were made long),
+stopped the settle bench at ss_cold_bcs at 8.4996 us with "timestep too small" inside a data
+edge (Design failures, "The settle bench lost its time step at a data edge"). Every other row
+was met there.
 
 .. list-table::
    :header-rows: 1
@@ -83,39 +83,39 @@ ff_hot_low (against the row's 30 mV), both fast and hot at the low supply.
      - ff_wcs
    * - function: largest pin error (mV)
      - at most 6
-     - 0.027
-     - 0.136
-     - 0.061
-     - 0.046
-     - 0.028
+     - 0.035
+     - 0.127
+     - 0.075
+     - 0.065
+     - 0.023
    * - settle_rise (us)
      - at most 2.5
-     - 0.863
-     - 0.983
-     - 1.499
-     - 0.835
-     - 1.251
+     - 0.873
+     - 0.973
+     - 1.464
+     - 0.826
+     - 1.308
    * - settle_fall (us)
      - at most 2.5
-     - 0.678
-     - 0.671
+     - 0.677
+     - 0.669
      - 1.116
      - 0.651
-     - 1.117
-   * - rise / fall overshoot (mV)
-     - none
-     - 0.019 / 0.027
-     - 0.027 / 3.803
-     - 0.012 / 0.023
-     - 0.026 / 0.033
-     - 0.017 / 0.009
+     - 1.115
+   * - settle_overshoot_rise / fall (mV)
+     - at most 25
+     - 0.021 / 0.028
+     - 0.028 / 3.718
+     - 0.012 / 0.030
+     - 0.027 / 0.041
+     - 0.019 / 0.000
    * - dnl (LSB)
      - at most 0.5
      - 0.0001
      - 0.0037
      - 0.0008
      - 0.0051
-     - 0.0086
+     - 0.0085
    * - monotonic: smallest step (LSB)
      - at least 0
      - 0.9999
@@ -125,46 +125,46 @@ ff_hot_low (against the row's 30 mV), both fast and hot at the low supply.
      - 0.9917
    * - pin_error_16, mean -/+ 3 sigma of 10 samples (mV)
      - within 6
-     - -1.87 / 2.40
-     - -1.47 / 1.85
-     - -1.58 / 2.00
-     - -1.72 / 2.20
-     - -1.74 / 2.22
+     - -1.84 / 2.36
+     - -1.47 / 1.86
+     - -1.64 / 2.10
+     - -1.73 / 2.22
+     - -1.66 / 2.10
    * - pin_error_512 (mV)
      - within 6
-     - -2.00 / 2.34
+     - -1.98 / 2.32
      - -1.82 / 2.15
-     - -1.89 / 2.22
-     - -1.93 / 2.25
-     - -1.94 / 2.27
+     - -1.90 / 2.26
+     - -1.94 / 2.26
+     - -1.91 / 2.22
    * - pin_error_1008 (mV)
      - within 6
-     - -3.13 / 3.51
-     - -2.47 / 3.04
-     - -2.73 / 3.12
-     - -2.75 / 3.10
-     - -2.19 / 2.37
+     - -3.09 / 3.49
+     - -2.50 / 3.03
+     - -2.78 / 3.23
+     - -2.74 / 3.16
+     - -2.15 / 2.29
    * - phase_margin_10p / 100p (deg)
      - at least 50
-     - 89.1 / 68.9
-     - 82.9 / 61.0
-     - 88.3 / 71.3
-     - 87.0 / 66.0
-     - 89.8 / 75.5
+     - 88.9 / 69.1
+     - 82.9 / 60.9
+     - 88.6 / 70.9
+     - 87.2 / 65.8
+     - 89.4 / 75.8
    * - phase_margin_sweep_10p / 100p (deg)
      - at least 50
-     - 84.3 / 64.1
-     - 76.3 / 55.4
-     - 84.6 / 66.4
-     - 82.0 / 61.0
-     - 86.4 / 69.1
+     - 84.1 / 64.3
+     - 76.4 / 55.3
+     - 85.1 / 66.0
+     - 82.1 / 60.9
+     - 85.8 / 69.4
    * - startup: bias ratio, 3.0 / 3.6 V
      - 0.9 to 1.1
-     - 0.99954 / 0.99938
-     - 0.99939 / 0.99936
-     - 0.99961 / 0.99943
-     - 0.99952 / 0.99947
-     - 0.99938 / 0.99913
+     - 0.99951 / 0.99933
+     - 0.99936 / 0.99933
+     - 0.99960 / 0.99941
+     - 0.99950 / 0.99944
+     - 0.99934 / 0.99907
    * - vddd_off_pin (V), 3.0 and 3.6 V
      - 0.2 to 0.3
      - 0.2557
@@ -174,11 +174,11 @@ ff_hot_low (against the row's 30 mV), both fast and hot at the low supply.
      - 0.2548
    * - startup_slow: bias ratio, 3.0 / 3.6 V
      - 0.9 to 1.1
-     - 0.99994 / 0.99997
-     - 0.99999 / 0.99999
      - 0.99993 / 0.99996
-     - 0.99995 / 0.99997
-     - 0.99993 / 0.99995
+     - 0.99998 / 0.99999
+     - 0.99992 / 0.99995
+     - 0.99994 / 0.99997
+     - 0.99993 / 0.99994
    * - slow_ramp_pin (V), 3.0 and 3.6 V
      - 0.2 to 0.3
      - 0.2557
@@ -188,18 +188,18 @@ ff_hot_low (against the row's 30 mV), both fast and hot at the low supply.
      - 0.2548
    * - noise_10k (nV/rtHz)
      - at most 80
-     - 38.2
-     - 46.1
-     - 52.0
-     - 42.8
-     - 44.0
+     - 37.9
+     - 46.2
+     - 52.8
+     - 43.0
+     - 43.2
    * - noise_integrated (uVrms, stretch)
      - at most 40
-     - 11.7
-     - 14.2
-     - 16.1
-     - 13.1
-     - 13.6
+     - 11.6
+     - 14.3
+     - 16.3
+     - 13.2
+     - 13.4
    * - rppd_flicker_sign: negative of 283 generators
      - 0
      - 0
@@ -216,11 +216,11 @@ ff_hot_low (against the row's 30 mV), both fast and hot at the low supply.
      - 56.2
    * - supply_current (uA, the row holds at tt only)
      - at most 500 at tt
-     - 413.8
-     - 367.7
-     - 313.8
-     - 416.6
-     - 304.3
+     - 416.8
+     - 366.5
+     - 308.8
+     - 413.5
+     - 312.0
    * - levelshift_powerup: shifters high of 209, two samples
      - 0
      - 0, 0
@@ -244,22 +244,25 @@ ff_hot_low (against the row's 30 mV), both fast and hot at the low supply.
      - 0, 0
    * - summer_saturation, 3.0 / 3.6 V (mV)
      - at least 30
-     - 95.7 at 3.0 V
-     - 35.0 at 3.0 V
-     - 52.9 at 3.0 V
-     - 77.4 at 3.3 V
-     - 67.9 at 3.3 V
+     - 76.6 / 88.3
+     - 39.0 / 62.0
+     - 48.4 / 87.1
+     - 59.9 / 81.7
+     - 60.8 / 76.4
+   * - summer_saturation_mismatch, mean -/+ 3 sigma of 10 samples at 3.0 V (mV)
+     - at least 0
+     - 58.1 / 90.6
+     - 21.2 / 52.7
+     - 30.7 / 61.6
+     - 41.6 / 73.7
+     - 46.7 / 73.9
    * - op_codes: codes of 200 to 247 that left direct Newton iteration
      - none
-     - none (43)
-     - none (28)
-     - none (23)
+     - none (38)
+     - none (27)
+     - none (21)
      - none (37)
      - none (40)
-
-The op_codes line gives the most Newton iterations of a code in parentheses. The
-summer_saturation line of this run was taken before the row had ``at``, so it shows each
-crossing at its own supply; the locked corners at both supply ends are in the next section.
 
 Saturation margins
 ------------------
@@ -275,81 +278,112 @@ load with about 0.26 V across it at 3.0 V.
    :header-rows: 1
 
    * - Corner
-     - Summer, least
+     - Summer, least (mV)
      - Device and code
-     - Output pair, least
+     - Output pair, least (mV)
      - Device and code
    * - tt, 3.0 V
-     - 69.3 mV
+     - 67.6
      - XMPR, 1023
-     - 40.2 mV
+     - 39.9
      - XMOP, 1023
    * - tt, 3.6 V
-     - 87.6 mV
+     - 86.2
      - XMBL, 1023
-     - 94.5 mV
+     - 93.0
      - XMON, 0
    * - ss_cold, 3.0 V
-     - 94.3 mV
-     - XMBL, 1008
-     - 62.7 mV
+     - 87.7
+     - XMPR, 1023
+     - 62.0
      - XMOP, 1023
    * - ss_cold, 3.6 V
-     - 99.5 mV
+     - 94.8
      - XMBL, 1023
-     - 127.4 mV
+     - 124.7
      - XMON, 0
    * - ff_hot, 3.0 V
-     - 35.0 mV
+     - 39.0
      - XMPR, 1023
-     - 12.2 mV
+     - 12.5
      - XMOP, 1023
    * - ff_hot, 3.6 V
-     - 63.8 mV
+     - 62.0
      - XMCPR, 0
-     - 57.9 mV
+     - 58.4
      - XMON, 0
    * - ss_cold_bcs, 3.0 V
-     - 95.7 mV
-     - XMBL, 1008
-     - 62.7 mV
-     - XMOP, 1023
-   * - ff_hot_low, 3.0 V
-     - 35.0 mV
+     - 76.6
      - XMPR, 1023
-     - 12.2 mV
+     - 62.3
      - XMOP, 1023
-   * - ss_hot_low, 3.0 V
-     - 52.9 mV
+   * - ss_cold_bcs, 3.6 V
+     - 88.3
      - XMPR, 1023
-     - 7.3 mV
-     - XMOP, 1023
-   * - ss_bcs, 3.3 V
-     - 77.4 mV
-     - XMPR, 1023
-     - 87.6 mV
+     - 118.2
      - XMON, 0
-   * - ff_wcs, 3.3 V
-     - 67.9 mV
+   * - ff_hot_low, 3.0 V
+     - 39.0
+     - XMPR, 1023
+     - 12.5
+     - XMOP, 1023
+   * - ff_hot_low, 3.6 V
+     - 62.0
+     - XMCPR, 0
+     - 58.4
+     - XMON, 0
+   * - ss_hot_low, 3.0 V
+     - 48.4
+     - XMPR, 1023
+     - 8.3
+     - XMOP, 1023
+   * - ss_hot_low, 3.6 V
+     - 87.1
+     - XMPR, 1023
+     - 64.8
+     - XMON, 0
+   * - ss_bcs, 3.0 V
+     - 59.9
+     - XMPR, 1023
+     - 38.0
+     - XMOP, 1023
+   * - ss_bcs, 3.6 V
+     - 81.7
+     - XMPR, 1023
+     - 87.4
+     - XMON, 0
+   * - ff_wcs, 3.0 V
+     - 60.8
      - XMBL, 1023
-     - 103.0 mV
+     - 41.6
+     - XMOP, 1023
+   * - ff_wcs, 3.6 V
+     - 76.4
+     - XMBL, 1023
+     - 97.6
      - XMON, 0
 
 The locked corners come from single-bench runs (``signoff sim signoff/dogtap.toml margins
---corner tt,ss_cold,ff_hot``) on the same circuit, the crossings from the ``make crossings``
-run above. Before the repair of the summer (design review, L2) the least was 38.4 mV at tt,
-33.5 mV at ss_cold and -39.7 mV at ff_hot (XMCNL in triode at code 1023), at each corner's own
-supply. The least margin left, 35 mV on the signal mirror at code 1023 when fast and hot at
-3.0 V, is where the mirror carries 1.5 times the fold current and the output pMOS is near
-triode. Extraction will take some of it, and the margins bench is run on the extracted buffer
-once it exists.
+--corner tt,ss_cold,ff_hot --samples 0``) on commit 1251780, the crossings from the ``make
+crossings`` run above; ff_hot_low at 3.6 V differs from ff_hot in VDDD alone. Before the repair of the summer
+(design review, L2) the least was 38.4 mV at tt, 33.5 mV at ss_cold and -39.7 mV at ff_hot
+(XMCNL in triode at code 1023), at each corner's own supply. The least margin left, 39 mV on the
+signal mirror at code 1023 when fast and hot at 3.0 V, is where the mirror carries 1.5 times
+the fold current and the output pMOS is near triode.
+
+Under mismatch (row summer_saturation_mismatch, ten samples at 3.0 V) the summer's least margin
+has a sigma of 4.2 to 5.4 mV at every corner and crossing, and its mean - 3 sigma is 21.2 mV at
+ff_hot and ff_hot_low, the least of all (single-bench run ``signoff sim signoff/dogtap.toml
+margins --corner ff_hot,ss_cold,tt --samples 10`` on commit 1251780, and the crossings run).
+Extraction will take some of the margin, and the margins bench runs on the extracted buffer once
+it exists.
 
 Interpolation under mismatch
 ----------------------------
 
 ``make mismatch`` runs the dnl bench with 30 mismatch samples at tt through mismatch/dogtap.toml
 (``signoff sim mismatch/dogtap.toml dnl --corner tt --samples 30 -j 2``, 2026-12-23, on commit
-ea7b5da, 23 minutes on 2 cores). Every sample met every row. The weight of a stage is its
+1251780, 23 minutes on 2 cores). A run on commit ea7b5da gave the same figures. Every sample met every row. The weight of a stage is its
 step over the span of its interval, averaged over codes 20 to 24, 512 to 516 and 1004 to 1008.
 
 .. list-table::

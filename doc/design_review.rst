@@ -8,6 +8,8 @@ it. A later reading of the plan added the rows R1 to R3. The rows L1 to L7 come 
 reading of the first whole circuit and from runs of it beyond the locked corners. The power-on
 reset that answers L1 changed the architecture, so it was read again by a reviewer who had no
 part in it, who ran decks of one reset and 19 shifters to confirm each case (rows P1 to P5).
+The summer's new bias replicas and slew clamps (L2, L3) were read in the same way, with two
+single-bench runs on copies of the circuit (rows S1 to S5).
 
 .. list-table::
    :header-rows: 1
@@ -150,9 +152,10 @@ part in it, who ran decks of one reset and 19 shifters to confirm each case (row
        stacks: a copy of the sink or mirror device 1.1 times its share runs in triode, a copy of
        the cascode at the cascodes' density sits on it, and an rppd drop of 135 mV (170 mV on
        the mirror side) between them sets the margin. The least margin of the summer's
-       signal-path devices is now 69 to 100 mV at tt and ss_cold and 35 mV at ff_hot with 3.0 V
-       (the mirror at code 1023), against 38, 34 and -40 mV before. The sinks' current match
-       falls from 0.085% to 0.145% at the same area.
+       signal-path devices is now 68 to 95 mV at tt and ss_cold and 39 mV at ff_hot with 3.0 V
+       (the mirror at code 1023), against 38, 34 and -40 mV before, and the replicas' current
+       copies are long for matching (S1). The sinks' current match falls from 0.085% to 0.145%
+       at the same area.
      - row summer_saturation (margins bench, at least 30 mV at 3.0 and 3.6 V at every corner);
        margins at every crossing (Crossings, "Saturation margins"); rows pin_error_16,
        pin_error_512 and pin_error_1008 for the sinks' match
@@ -164,13 +167,13 @@ part in it, who ran decks of one reset and 19 shifters to confirm each case (row
        so the left branch and the signal mirror cut off, and the nMOS pairs pulled FTL and FTR
        down to about 0.3 V. The overshoot came while the mirror nodes recovered by almost 3 V at
        the end of the slew, fastest at ff_hot. By the same sums the falling slew keeps 80 uA in
-       the mirror, and it was clean. The headroom repair of L2 alone left 67 mV. Two stacked
-       pMOS diodes from VDDA to each summing node (4 um by 1 um) now hold it within about 2.9 V
-       of VDDA during the slew and draw 0.5 nA at ff_hot in normal operation. The overshoot is
-       0.04 mV at ff_hot on the rise and 2.4 mV on the fall, and under 0.05 mV at tt and
-       ss_cold.
+       the mirror, and its undershoot was 1.85 mV (S4). The headroom repair of L2 alone left
+       67 mV. Two stacked pMOS diodes from VDDA to each summing node (4 um by 1 um) now hold it
+       within about 2.9 V of VDDA during the slew and draw 0.5 nA at ff_hot in normal
+       operation. The overshoot is 0.04 mV at ff_hot on the rise and 2.4 mV on the fall, and
+       under 0.05 mV at tt and ss_cold.
      - rows settle_overshoot_rise and settle_overshoot_fall (settle bench, at most 25 mV, 1% of
-       the step); settle at every crossing (at most 3.8 mV, ff_hot_low, fall)
+       the step); settle at every crossing (at most 3.7 mV, ff_hot_low, fall)
    * - L4
      - The bias filter resistors RP and RN were rppd, 0.5 um by 15,670 um each (8 MOhm), so the
        filter took about 15,670 um2 of resistor body, 30% of the area of all devices.
@@ -263,6 +266,54 @@ part in it, who ran decks of one reset and 19 shifters to confirm each case (row
      - No change. The README states that a dip to 1.0 V or lower resets the code and one that
        stays above 1.7 V keeps it, and that a dip in between may do either.
      - reviewer's dip decks only; no bench of the project runs a dip
+   * - S1
+     - The triode point of the mirror replica XMPM is set by the ratio of two 2.5 uA copies of
+       3.75 um by 2 um (sigma of the ratio 3.2 to 4.0%), so its 10% of headroom was 2.1 to
+       2.6 sigma from saturation. In the reviewer's margins run at ff, 105 C, 3.0 V with the
+       copies offset, CP rose 59 mV at -3 sigma and put the mirror 7 mV into triode, and at
+       +3 sigma XMCPR sat 29 mV into triode at code 0. The nominal margins bench saw none of it.
+     - moderate
+     - The copies under both replicas are four times as long (12.8 um by 8 um nMOS, 29.3 um by
+       4 um pMOS), with the widths read from the gm/ID tables at the diodes' VGS, because a long
+       copy of the same W/L carried 16% more (nMOS) or 23% less (pMOS) current. By the kit's
+       matching figures the ratio's sigma falls to about 1.0% (nMOS) and 0.6% (pMOS). The new
+       row summer_saturation_mismatch holds the summer's least margin, mean - 3 sigma of ten
+       samples at 3.0 V, at 0 or more: 21.2 mV at ff_hot (sigma 5.3 mV), with 4.9 and 4.2 mV of
+       sigma at tt and ss_cold.
+     - row summer_saturation_mismatch (margins bench, ten samples at each corner, 3.0 V)
+   * - S2
+     - The CN replica depends in the same way on XMPC against XMPF (5.75 um by 1 um, sigma of
+       the ratio 2.4 to 3.1%). At -3 sigma the sinks kept 23 mV at ff, 105 C, 3.0 V, and at
+       +3 sigma XMCNL kept 27 mV. Nothing left saturation and the pin moved by under 0.03 mV.
+     - minor
+     - The same long copies as S1.
+     - row summer_saturation_mismatch
+   * - S3
+     - With the new summer the settle bench at ss_cold_bcs stopped at 8.4996 us, inside the data
+       edges before the fall. The same bench with the old summer ran to its end (0.876 and
+       0.683 us), so the new summer made the bench fragile. The part of the summer that does it
+       was not isolated.
+     - minor
+     - The data edges are given in four pieces, like the reset and clock edges (Design
+       failures, "The settle bench lost its time step at a data edge").
+     - settle at ss_cold_bcs in the crossings configuration (Crossings)
+   * - S4
+     - The fall's undershoot at the load was already 1.85 mV at ff_hot before the change and is
+       2.4 mV there and 3.7 mV at ff, 105 C, 3.0 V after it, with or without the clamps.
+     - minor
+     - No change. In the falling slew the right lower cascode cuts off and FBR rises to about
+       1.35 V, and the stages' inputs pull REF0 34 mV below its level through the tree's
+       resistance. Both recover within 0.4 us, and the fall settles in 0.67 us there (a copy of
+       the settle bench that saves the inner nodes, at ff_hot_low).
+     - rows settle_overshoot_fall (at most 25 mV) and settle_fall
+   * - S5
+     - The shunt of 1 TOhm (rshunt) in the follower sweep set the clamp nodes KL and KR from
+       leakage alone (KL at 2.568 V at ss_cold against 2.844 V in the circuit), and it would let
+       a truly floating node of a later edit pass the sweep.
+     - minor
+     - The shunt is removed. With the clamps in place the sweep converges at every corner and
+       supply without it.
+     - make logic (the follower sweeps at 3.0, 3.3 and 3.6 V at every locked corner)
 
 Cases that held in the same review: power-up with VDDD off at tt, ss_cold, ff_hot and four
 crossings on both ramps (10 us and 10 ms), three seeds, 0 of 19 high in 42 runs; VDDD up first
@@ -270,3 +321,12 @@ with alternating inputs, where exactly the expected shifters came up high after 
 every corner; a step of VDDA from 3.0 to 3.6 V in 1 ns to 100 ns, which moved the detector node by
 at most 0.125 V and left PORB and the code alone; the reset's own current, 0.65 uA at ss_cold
 and 1.02 uA at ff_hot for a reset and 19 shifters at rest.
+
+Cases that held in the review of the summer: both replica stacks are fed forward from IBN and
+IBP and have no loop, so no second state, and on a ramp the copy with the lower Vds leaves
+saturation first, which moves the ratio to the safe side; the clamps see 0.35 to 0.40 V from
+VDDA at every code and corner and leak 0.34 to 0.77 nA, left and right within 20 pA of each
+other, under 1 uV at the pin; noise at the crossings stays at 38 to 52 nV/rtHz, since the noise
+of CN and CP is common to both cascodes; and the margins change monotonically between the
+bench's codes, so the codes it skips are bounded by those it visits. The review did not cover a
+mismatched 10 ms ramp, extraction or supply rejection.
