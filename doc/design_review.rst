@@ -155,7 +155,9 @@ single-bench runs on copies of the circuit (rows S1 to S5).
        signal-path devices is now 68 to 95 mV at tt and ss_cold and 39 mV at ff_hot with 3.0 V
        (the mirror at code 1023), against 38, 34 and -40 mV before, and the replicas' current
        copies are long for matching (S1). The sinks' current match falls from 0.085% to 0.145%
-       at the same area.
+       at the same area, so pin_error_1008 at ss_cold moves from -3.61 to -4.21 mV, and their
+       larger gm raises the noise at 10 kHz from 41.5 to 45.7 nV/rtHz at ff_hot (CI runs of
+       e810b6f and bfe8d45).
      - row summer_saturation (margins bench, at least 30 mV at 3.0 and 3.6 V at every corner);
        margins at every crossing (Crossings, "Saturation margins"); rows pin_error_16,
        pin_error_512 and pin_error_1008 for the sinks' match

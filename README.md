@@ -87,38 +87,49 @@ shifters of the part go the same way.
 ## Results
 
 Figures from the whole sign-off run `signoff run signoff/dogtap.toml` of 2026-12-23 (in `.ci/run`
-on a clean clone of commit e810b6f, 16 min 24 s on 8 cores), on the schematics with estimated
+on a clean clone of commit bfe8d45, 16 min 21 s on 8 cores), on the schematics with estimated
 wire loads. Typical is tt (27 C, VDDA 3.3 V, VDDD 1.2 V); the worst is the least favourable of
 tt, ss_cold (-40 C, 3.0 V) and ff_hot (105 C, 3.6 V), with the corner named. Nothing here is
-extracted yet, and no figure comes from the model. Figures at the slow, cold crossing with
-fast passives are in doc/crossings.rst.
+extracted yet, and no figure comes from the model. Figures at five crossings of the
+specification's ranges, the saturation margins and the mismatch run of the interpolation are in
+doc/crossings.rst.
 
 | Row | Limit | Typical | Worst corner | Bench |
 |---|---|---|---|---|
-| function_tt, function: largest pin error, seven codes through the register | at most 6 mV | 0.09 mV | 0.09 mV (tt) | function |
-| settle_rise: 0 to 1023, 0.5 LSB at the load | at most 2.5 us | 1.08 us | 1.36 us (ss_cold) | settle |
-| settle_fall: 1023 to 0, 0.5 LSB at the load | at most 2.5 us | 0.88 us | 1.12 us (ss_cold) | settle |
-| dnl: step-by-step, three intervals | at most 0.5 LSB | 0.009 LSB | 0.009 LSB (tt) | dnl |
+| function_tt, function: largest pin error, seven codes through the register | at most 6 mV | 0.04 mV | 0.07 mV (ff_hot) | function |
+| settle_rise: 0 to 1023, 0.5 LSB at the load | at most 2.5 us | 1.05 us | 1.37 us (ss_cold) | settle |
+| settle_fall: 1023 to 0, 0.5 LSB at the load | at most 2.5 us | 0.87 us | 1.11 us (ss_cold) | settle |
+| settle_overshoot_rise: beyond the final level, 0 to 1023 | at most 25 mV | 0.02 mV | 0.04 mV (ff_hot) | settle |
+| settle_overshoot_fall: below the final level, 1023 to 0 | at most 25 mV | 0.02 mV | 2.36 mV (ff_hot) | settle |
+| dnl: step-by-step, three intervals | at most 0.5 LSB | 0.008 LSB | 0.008 LSB (tt) | dnl |
 | monotonic: smallest step | at least 0 | 0.992 LSB | 0.992 LSB (tt) | dnl |
-| pin_error_16: mean and 3 sigma, 30 samples | within 6 mV | -2.32 to 2.16 mV | -2.51 mV (ss_cold) | accuracy |
-| pin_error_512 | within 6 mV | -1.69 to 1.52 mV | -1.81 mV (ss_cold) | accuracy |
-| pin_error_1008 | within 6 mV | -2.85 to 2.79 mV | -3.61 mV (ss_cold) | accuracy |
-| phase_margin_10p: codes 16, 512, 1008 | at least 50 deg | 88.7 deg | 83.2 deg (ff_hot) | stability |
-| phase_margin_100p | at least 50 deg | 71.1 deg | 62.0 deg (ff_hot) | stability |
-| phase_margin_sweep_10p: codes 16, 144, 272, 512, 1008 | at least 50 deg | 84.5 deg | 76.8 deg (ff_hot) | stability |
-| phase_margin_sweep_100p | at least 50 deg | 66.1 deg | 56.3 deg (ff_hot) | stability |
-| startup: summer bias 50 us after a 10 us ramp, 3.0 and 3.6 V | 0.9 to 1.1 | 0.9994 to 0.9996 | 0.9992 (ff_hot, 3.0 V) | startup |
-| startup_slow: the same after a 10 ms ramp | 0.9 to 1.1 | 0.99999 | 0.99998 (ss_cold, 3.0 V) | startup_slow |
-| vddd_off_pin: pin with VDDA up and VDDD off | 0.2 to 0.3 V | 0.255 V (string 103.7 uA) | 0.255 to 0.256 V over all corners | startup |
+| pin_error_16: mean and 3 sigma, 30 samples | within 6 mV | -3.08 to 2.50 mV | -3.30 mV (ss_cold) | accuracy |
+| pin_error_512 | within 6 mV | -2.05 to 1.64 mV | -2.21 mV (ss_cold) | accuracy |
+| pin_error_1008 | within 6 mV | -3.24 to 2.56 mV | -4.21 mV (ss_cold) | accuracy |
+| phase_margin_10p: codes 16, 512, 1008 | at least 50 deg | 88.5 deg | 83.2 deg (ff_hot) | stability |
+| phase_margin_100p | at least 50 deg | 71.1 deg | 61.8 deg (ff_hot) | stability |
+| phase_margin_sweep_10p: codes 16, 144, 272, 512, 1008 | at least 50 deg | 84.2 deg | 76.8 deg (ff_hot) | stability |
+| phase_margin_sweep_100p | at least 50 deg | 66.1 deg | 56.0 deg (ff_hot) | stability |
+| summer_saturation: least Vds - Vdsat in the summer, 3.0 and 3.6 V | at least 30 mV | 67.6 mV (3.0 V) | 39.0 mV (ff_hot, 3.0 V) | margins |
+| summer_saturation_mismatch: the same, mean - 3 sigma of 10 samples, 3.0 V | at least 0 | 50.4 mV | 21.2 mV (ff_hot), single-bench run | margins |
+| startup: summer bias 50 us after a 10 us ramp, 3.0 and 3.6 V | 0.9 to 1.1 | 0.9993 to 0.9995 | 0.9992 (ss_cold, 3.6 V) | startup |
+| startup_slow: the same after a 10 ms ramp | 0.9 to 1.1 | 0.99994 to 0.99996 | 0.99985 (ss_cold, 3.0 V) | startup_slow |
+| vddd_off_pin: pin with VDDA up and VDDD off | 0.2 to 0.3 V | 0.255 V | 0.255 to 0.256 V over all corners | startup |
 | slow_ramp_pin: pin at the end of the 10 ms ramp, VDDD off, 3.0 and 3.6 V | 0.2 to 0.3 V | 0.255 V | 0.255 to 0.256 V over all corners | startup_slow |
-| noise_10k: output noise at 10 kHz, code 512 | at most 80 nV/rtHz | 39.1 nV/rtHz | 41.5 nV/rtHz (ff_hot) | noise |
-| noise_integrated: 100 Hz to 100 kHz (stretch) | at most 40 uVrms | 12.1 uVrms | 12.9 uVrms (ff_hot) | noise |
-| rppd_flicker_sign: resistor flicker generators below zero | 0 | 0 of 281 | 0 of 281 | noise |
+| noise_10k: output noise at 10 kHz, code 512 | at most 80 nV/rtHz | 43.1 nV/rtHz | 45.7 nV/rtHz (ff_hot) | noise |
+| noise_integrated: 100 Hz to 100 kHz (stretch) | at most 40 uVrms | 13.3 uVrms | 14.1 uVrms (ff_hot) | noise |
+| rppd_flicker_sign: resistor flicker generators below zero | 0 | 0 of 283 | 0 of 283 | noise |
 | rppd_unit_flicker: one unit's flicker power at 10 Hz over thermal, less 1 | at least 0 | 50.6 | 36.7 (ff_hot) | rppd_unit |
-| supply_current: supplies and references less the load, code 512 | at most 500 uA | 351 uA | stated at tt only | current |
+| supply_current: supplies and references less the load, code 512 | at most 500 uA | 356 uA | stated at tt only | current |
 | levelshift_powerup: shifters high of 209 after a 10 ms VDDA ramp, VDDD off, two samples | 0 | 0 | 0 (every corner and sample) | levelshift_powerup |
 | por_release_high: highest release of 11 resets on that ramp | at most 2.6 V | 1.95 V | 1.99 V (ss_cold) | levelshift_powerup |
 | levelshift_hold: shifters of 209 that lose their state in 3 ms with VDDD off, two samples | 0 | 0 | 0 (every corner and sample) | levelshift_hold |
+
+In that run the row summer_saturation_mismatch drew its samples at tt alone, since a row with
+samples and no corners runs at the typical corner. The row now names all three corners; its
+figures at ss_cold (mean - 3 sigma 71.2 mV) and ff_hot (21.2 mV) come from the single-bench run
+`signoff sim signoff/dogtap.toml margins --corner ff_hot,ss_cold,tt --samples 10` on commit
+1251780, the same circuit.
 
 The rows for the model, the logic bench and the flow have no bench yet and are listed in
 signoff/pending with every part not built yet. The noise and settling rows ask for the extracted
@@ -153,7 +164,7 @@ benches/measure.py, whose tests are in tests/ (`make test`).
 | Bench | Rows | Run |
 |---|---|---|
 | function | function_tt, function | reset, then codes 0, 16, 256, 512, 768, 1008, 1023 through the register |
-| settle | settle_rise, settle_fall | 0 to 1023 and back, 8 us each, settling and overshoot at the load node |
+| settle | settle_rise, settle_fall, settle_overshoot_rise, settle_overshoot_fall | 0 to 1023 and back, 8 us each, settling and overshoot at the load node |
 | dnl | dnl, monotonic | operating points at codes 19 to 24, 511 to 516, 1003 to 1008, with the stage weights of the three whole intervals |
 | accuracy | pin_error_16, pin_error_512, pin_error_1008 | operating points, 30 mismatch samples |
 | stability | phase_margin_10p, phase_margin_100p, phase_margin_sweep_10p, phase_margin_sweep_100p | loop gain between OUT and SENSE, five codes, two loads |
@@ -163,7 +174,7 @@ benches/measure.py, whose tests are in tests/ (`make test`).
 | levelshift_hold | levelshift_hold | 209 shifters, half holding OUT high, VDDA up and VDDD off for 3 ms (deck written by benches/levelshift_decks.py) |
 | noise | noise_10k, noise_integrated, rppd_flicker_sign, rppd_flicker_found | .noise at code 512 |
 | current | supply_current | transient at code 512 |
-| margins | summer_saturation | operating points at codes 0, 16, 144, 272, 512, 1008, 1023, Vds against Vdsat of the summer and output devices |
+| margins | summer_saturation, summer_saturation_mismatch | operating points at codes 0, 16, 144, 272, 512, 1008, 1023, Vds against Vdsat of the summer and output devices, ten mismatch samples at 3.0 V for the second row |
 | rppd_unit | rppd_unit_flicker | .noise of one string unit in both orientations |
 
 Every bench sets nodesets for its first operating point: those of the register and decode are
@@ -181,9 +192,11 @@ The reset and clock edges of the transient benches are given in four pieces each
 time step breaks at every quarter of an edge (doc/failures.rst, "The settle bench lost its time
 step at the reset edge").
 
-The crossings configuration, crossings/dogtap.toml, adds corners beyond the locked ones and the
-bench op_codes (the operating points of codes 200 to 247 from the nodesets alone), and is run by
-hand outside CI. Its runs are recorded in doc/crossings.rst.
+The crossings configuration, crossings/dogtap.toml, adds five corners beyond the locked ones
+(slow and cold with fast passives, fast and slow MOS hot at 3.0 V, and each MOS corner with the
+other passives) and the bench op_codes (the operating points of codes 200 to 247 from the
+nodesets alone). You run every bench at those corners by hand outside CI with `make crossings`
+(about 35 minutes on 6 cores). Its runs are recorded in doc/crossings.rst.
 
 The mismatch configuration, mismatch/dogtap.toml, holds the dnl bench to its limits under
 mismatch at tt. Its rows are listed below, and each runs 30 samples. The weight of a stage is its
