@@ -33,7 +33,6 @@ DECK = """buffer follower sweep
 * follower at the pin, every stage on REF0, the taps behind a tree's resistance
 VDDA vdda 0 {{vdd}}
 VLEVEL level 0 {low}
-
 RTAP0 level ref0 10k
 RTAP1 level ref1 10k
 VSEL sel 0 0

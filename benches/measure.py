@@ -418,7 +418,7 @@ MODES = {"stability": main_stability, "ops": main_ops, "margins": main_margins, 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
-        print("usage: measure.py dnl|settle|noise|stability|ops|margins   (reads $SIGNOFF_DIR or the current folder)")
+        print(f"usage: measure.py {'|'.join(MODES)}   (reads $SIGNOFF_DIR or the current folder)")
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
