@@ -316,6 +316,12 @@ single-bench runs on copies of the circuit (rows S1 to S5).
      - The shunt is removed. With the clamps in place the sweep converges at every corner and
        supply without it.
      - make logic (the follower sweeps at 3.0, 3.3 and 3.6 V at every locked corner)
+   * - U1
+     - On a fast VDDA ramp the unbiased output stage lifts the pin far above VREFL in reset;
+       the pin reaches its code well after the references.
+     - minor
+     - The README's Power-up section says so, asking for 50 us.
+     - startup bench
 
 Cases that held in the same review: power-up with VDDD off at tt, ss_cold, ff_hot and four
 crossings on both ramps (10 us and 10 ms), three seeds, 0 of 19 high in 42 runs; VDDD up first

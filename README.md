@@ -72,13 +72,19 @@ it exists.
 VDDA must come up first, and VDDD may stay off. The power-on reset (por) compares a divided VDDA
 with an nMOS threshold and holds PORB low until VDDA reaches 1.83 to 1.99 V on a 10 ms ramp at the
 three corners (levelshift_powerup bench, two samples of 11 resets each). While PORB is low, every
-level shifter is held at code 0, so REF0 and REF1 are taps 0 and 1 and the pin rests at VREFL. The
-reset draws about 0.6 to 1.0 uA with its 19 shifters at rest.
+level shifter is held at code 0, so REF0 and REF1 are taps 0 and 1. The pin is not held at VREFL
+while VDDA ramps. Until the bias cell has started, the output stage is unbiased, so on a fast ramp
+the pin can rise far above VREFL and VDDA draws far more than its resting current. The reset draws
+about 0.6 to 1.0 uA with its 19 shifters at rest.
 
 The level shifters are static latches. Once released, they hold their state with VDDD off, and
 they follow the decode as soon as VDDD passes about 0.6 V (ff_hot) to 0.85 V (ss_cold). The
 register comes up with VDDD in no defined state, so you must hold RST_N low while VDDD comes up,
 or load the code again, before you rely on the pin.
+
+Allow 50 us after VDDA has reached its range and the references are applied before you load a code
+or rely on the pin. Until then the pin can lie far from its code. The startup bench checks the bias
+and the pin at that time.
 
 A dip of VDDA to 1.0 V or lower resets every shifter to code 0, and a dip that stays above 1.7 V
 keeps the code. A dip in between may do either, depending on its length and the corner, but all
